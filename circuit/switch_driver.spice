@@ -1,0 +1,45 @@
+* switch_driver
+.subckt switch_driver clk d sw swb vddd vss
+
+* local clock phases
+xic clkb clk vddd vss switch_driver_inv wn=0.6u wp=1.2u
+
+* master latch, open while clk is low
+xtm1 d m clkb clk vddd vss switch_driver_tg wn=0.3u wp=0.6u
+xim1 mb m vddd vss switch_driver_inv wn=0.3u wp=0.6u
+xim2 mf mb vddd vss switch_driver_inv wn=0.15u wp=0.3u        ; weak keeper
+xtm2 mf m clk clkb vddd vss switch_driver_tg wn=0.15u wp=0.3u
+
+* slave latch, open while clk is high
+xts1 mb s clk clkb vddd vss switch_driver_tg wn=0.6u wp=1.2u
+xis1 q s vddd vss switch_driver_inv wn=0.6u wp=1.2u
+xis2 sf q vddd vss switch_driver_inv wn=0.15u wp=0.3u         ; weak keeper
+xts2 sf s clkb clk vddd vss switch_driver_tg wn=0.15u wp=0.3u
+
+* true path, two inversions
+xit1 a q vddd vss switch_driver_inv wn=1u wp=2u
+xit2 sw a vddd vss switch_driver_inv wn=3u wp=6u             ; drives 32u switch gate, about 60 fF
+
+* complement path, an always-on gate in place of the first inverter
+xtc q qd vddd vss vddd vss switch_driver_tg wn=1u wp=2u
+xic2 swb qd vddd vss switch_driver_inv wn=3u wp=6u
+
+* cross-coupled pair, its weak nmos lets the rising side lead so the crossing sits high
+xx1 swb sw vddd vss switch_driver_inv wn=0.4u wp=1.2u
+xx2 sw swb vddd vss switch_driver_inv wn=0.4u wp=1.2u
+
+* wire loads to the switch gates
+cwsw sw vss 8f
+cwswb swb vss 8f
+.ends switch_driver
+
+.subckt switch_driver_inv y a vdd vss wn=0.3u wp=0.6u
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends switch_driver_inv
+
+* transmission gate, on while en is high
+.subckt switch_driver_tg a y en enb vdd vss wn=0.3u wp=0.6u
+xn a en y vss sg13_lv_nmos w={wn} l=0.13u
+xp a enb y vdd sg13_lv_pmos w={wp} l=0.13u
+.ends switch_driver_tg

@@ -1,0 +1,5 @@
+"""Measurement error"""
+
+
+class MeasureError(Exception):
+    """A figure cannot be measured from the data given."""
