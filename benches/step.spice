@@ -45,7 +45,7 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(clk) v(b3) v(vddd) v(xarr.xu8.tail)
+save v(outp) v(outn) v(clk) v(b3) v(vddd) v(xarr.xu0.tail)
 tran 2p 15n 0 5p
 let diff = v(outn) - v(outp)
 let lsb = 0.04
@@ -63,11 +63,11 @@ let error = abs(diff - after)
 meas tran tsettle when error=0.02 cross=last
 meas tran residue max error from=14n to=14.8n
 let settle_ns = (tsettle - tclkedge) * 1e9
-meas tran tail_dip min v(xarr.xu8.tail) from=10n to=12.5n
+meas tran tail_dip min v(xarr.xu0.tail) from=10n to=12.5n
 
 echo "step_units = $&units"
 echo "settle_ns = $&settle_ns"
-echo "residue_lsb = $&residue"
+echo "residue_v = $&residue"
 echo "tail_dip_v = $&tail_dip"
 .endc
 .end

@@ -1,0 +1,60 @@
+# kernelsteer build
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+SLOW_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+CONFIG   := signoff/kernelsteer.toml
+
+RTL       := rtl/efb_modulator.sv
+HOST_SO   := build/cosim/tone_host.so
+WORDS_SVH := build/cosim/tone_words.svh
+
+.PHONY: all cosim rtl-bench reset-bench sta-loop unit-tests signoff tone test clean
+
+all: cosim
+
+# Modulator and tone host for ngspice's d_cosim
+cosim: $(HOST_SO)
+
+$(WORDS_SVH): benches/tone_words.py model/reference.py
+	$(PYTHON) benches/tone_words.py $@
+
+# vlnggen names its library after the last .v argument, so a .sv build lands in .so
+$(HOST_SO): benches/tone_host.sv $(RTL) $(WORDS_SVH)
+	rm -rf build/cosim/_obj_dir build/cosim/.so
+	cd build/cosim && ngspice vlnggen ../../benches/tone_host.sv ../../$(RTL) > vlnggen.log 2>&1
+	@test -f build/cosim/.so || { tail -30 build/cosim/vlnggen.log; echo "vlnggen failed"; exit 1; }
+	mv build/cosim/.so $@
+
+rtl-bench:
+	$(PYTHON) benches/rtl/run.py
+
+reset-bench:
+	$(PYTHON) benches/reset/run.py
+
+# Loop timing: Yosys on the slow Liberty, then OpenSTA at 10 ns with a 5% derate
+sta-loop:
+	mkdir -p build/sta
+	ln -sf $(SLOW_LIB) build/sta/slow.lib
+	TMPDIR=/tmp yosys -q -l build/sta/yosys.log flow/sta_loop.ys
+	sta -no_splash -exit flow/sta_loop.tcl | tee build/sta/sta.log
+
+unit-tests:
+	$(PYTHON) -m pytest -q tests
+
+# Sign-off of every configuration; prints the pending list first
+signoff: cosim
+	@echo "Pending items (signoff/pending):"; cat signoff/pending; echo
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+# Main job: the tone through the whole circuit at typical, with its spectrum
+tone: cosim
+	signoff sim $(CONFIG) tone --corner tt
+	$(PYTHON) doc/plot_spectrum.py build/signoff/kernelsteer.sim.tone/spec/tone/tt doc/tone_spectrum_tt.png
+
+test: unit-tests signoff
+
+clean:
+	rm -rf build obj_dir

@@ -1,0 +1,204 @@
+"""Whole-chain tone bench"""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.tone_words import TONE_BIN, WORD_COUNT, host_samples
+from measure import GUARD, RECORD, MeasureError, align, filtered_record, read_wrdata, samples_from_waveform, spur_dbfs, tone_figures
+from model.reference import modulate
+
+PERIOD = 1.25e-9
+FIRST_CLOCK_EDGE = 1.0e-9
+RESET_RELEASE = 6.5e-9
+SUPPLY_TONE_HZ = 25e6
+SUPPLY_TONE_PEAK = 0.02
+TONE_DBFS = -6.0
+UNIT_VOLTS = 0.04
+HOST_LIBRARY = ROOT / "build/cosim/tone_host.so"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Output sample m is the period after clk edge m that follows reset release, and
+# clk_word first rises on edge 0. Codes of host word w reach the modulator output
+# after clk_word edge w + 3, the serializer loads them in that word and the drivers
+# send sample 0 out on the first edge of the next word, so host sample n is output
+# sample n + 32.
+EXPECTED_LAG = 32
+LAG_SEARCH = 6
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"tone: {name} is not set; run this bench through signoff")
+    return value
+
+
+def host_lines(vddd):
+    codes = " ".join(f"dcode{k}" for k in reversed(range(32)))
+    lines = [
+        "* host: modulator in d_cosim, codes through kit buffers",
+        ".model bridge_in adc_bridge(in_low=0.3 in_high=0.7 rise_delay=5p fall_delay=5p)",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=60p t_fall=60p)",
+        f".model host d_cosim(simulation=\"{HOST_LIBRARY}\")",
+        "abridge_in [rst_n clk_word] [drst dclk_word] bridge_in",
+        f"ahost [drst dclk_word] [{codes}] host",
+    ]
+    for k in range(32):
+        lines.append(f"abridge{k} [dcode{k}] [rcode{k}] bridge_out")
+        lines.append(f"xcodebuf{k} code{k} rcode{k} vhost 0 sg13g2_buf_1")
+    lines.append("cclk_word clk_word 0 20f")
+    return lines
+
+
+def deck(stop, supply_tone):
+    vdd = float(environment("SIGNOFF_VDD"))
+    vddd = float(environment("SIGNOFF_VDDD"))
+    pdk_root = environment("PDK_ROOT")
+    codes = " ".join(f"code{k}" for k in range(32))
+    if supply_tone:
+        vddd_source = f"vddd vddd 0 dc {vddd} sin({vddd} {SUPPLY_TONE_PEAK} {SUPPLY_TONE_HZ})"
+    else:
+        vddd_source = f"vddd vddd 0 {vddd}"
+    lines = [
+        "* tone through the whole back end",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'circuit/kernelsteer.spice'}",
+        f".include {Path(pdk_root) / STDCELLS}",
+        "",
+        "* The whole chain at reltol 1e-4 costs twice the CPU time, and the comparison run",
+        "* in doc/runs.md moved the in-band figures by less than the model agreement needs.",
+        ".option reltol=1e-3 klu",
+        "",
+        "* supplies, the host's own kept apart from the power figure",
+        f"vdda vdda 0 {vdd}",
+        vddd_source,
+        f"vhost vhost 0 {vddd}",
+        "iref vdda iref 100u",
+        "",
+        "* clock and reset through kit buffers",
+        f"vclk clkin 0 pulse(0 {vddd} {FIRST_CLOCK_EDGE} 60p 60p {PERIOD / 2 - 60e-12} {PERIOD})",
+        "xclkbuf clk clkin vhost 0 sg13g2_buf_8",
+        f"vrst rstin 0 pwl(0 {vddd} 0.3n {vddd} 0.36n 0 {RESET_RELEASE} 0 {RESET_RELEASE + 60e-12} {vddd})",
+        "xrstbuf rst_n rstin vhost 0 sg13g2_buf_1",
+        "",
+        *host_lines(vddd),
+        "",
+        "* back end and the next stage, 1 pF a side",
+        f"xdut clk rst_n {codes}\n+ clk_word iref outp outn vdda vddd 0 kernelsteer",
+        "xloadp outp 0 cap_cmim w=25.8u l=25.8u",
+        "xloadn outn 0 cap_cmim w=25.8u l=25.8u",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(outp) v(outn) v(clk) i(vdda) i(vddd)",
+        f"tran 10p {stop:.4g} 0 20p",
+        "wrdata waveform.txt v(outp) v(outn) v(clk) i(vdda) i(vddd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, stop, supply_tone):
+    path = folder / "tone.spice"
+    path.write_text(deck(stop, supply_tone))
+    started = time.process_time()
+    print(f"tone: simulating {stop * 1e9:.0f} ns in {folder}", flush=True)
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    cpu = time.process_time() - started + resource_children()
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode != 0 or "error" in text.lower().replace("errors: 0", ""):
+        errors = [line for line in text.splitlines() if "error" in line.lower()][:5]
+        sys.exit(f"tone: ngspice failed ({done.returncode}): {errors}")
+    print(f"tone: ngspice took {cpu / 60:.1f} CPU minutes", flush=True)
+    return read_wrdata(folder / "waveform.txt", ["outp", "outn", "clk", "ivdda", "ivddd"])
+
+
+def write_spectra(path, record, reference):
+    """Bins in dBFS of the transistor record and of the ideal codes, for the datasheet plot."""
+    rows = ["bin,frequency_mhz,transistors_dbfs,codes_dbfs"]
+    levels = []
+    for stream in (record, reference):
+        magnitude = np.abs(np.fft.rfft(stream - stream.mean()))
+        levels.append(20 * np.log10(np.maximum(magnitude, 1e-12) / magnitude[TONE_BIN]) + TONE_DBFS)
+    for index in range(1, RECORD // 2 + 1):
+        rows.append(f"{index},{index * 800 / RECORD:.3f},{levels[0][index]:.2f},{levels[1][index]:.2f}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def rising_edge(time_axis, clock, threshold, after):
+    """First upward crossing of the threshold after the given time, interpolated."""
+    above = clock >= threshold
+    crossings = np.flatnonzero(~above[:-1] & above[1:] & (time_axis[1:] > after))
+    if crossings.size == 0:
+        raise MeasureError(f"no clock edge after {after * 1e9:.2f} ns")
+    i = crossings[0]
+    return time_axis[i] + (threshold - clock[i]) * (time_axis[i + 1] - time_axis[i]) / (clock[i + 1] - clock[i])
+
+
+def resource_children():
+    import resource
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--supply-tone", action="store_true", help="20 mV peak at 25 MHz on vddd")
+    args = parser.parse_args()
+    if not HOST_LIBRARY.exists():
+        sys.exit(f"tone: {HOST_LIBRARY} is missing; run make cosim")
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    vddd = float(environment("SIGNOFF_VDDD"))
+    first_edge = FIRST_CLOCK_EDGE + PERIOD * np.ceil((RESET_RELEASE - FIRST_CLOCK_EDGE) / PERIOD)
+    needed = EXPECTED_LAG + LAG_SEARCH + 2 * GUARD + RECORD + 1
+    stop = first_edge + PERIOD * needed + 0.2e-9
+
+    # simulate and take one sample a period
+    wave = simulate(folder, stop, args.supply_tone)
+    retiming_edge = rising_edge(wave["time"], wave["clk"], vddd / 2, after=first_edge - PERIOD / 2)
+    vdiff = wave["outn"] - wave["outp"]
+    samples = samples_from_waveform(wave["time"], vdiff, retiming_edge, PERIOD, needed)
+
+    # align to the reference codes and check the lag
+    codes = modulate(host_samples())
+    aligned, reference = align(samples, codes[:needed].astype(float), EXPECTED_LAG, LAG_SEARCH)
+    print(f"tone: aligned at lag {EXPECTED_LAG}, {aligned.size} samples", flush=True)
+
+    # filter, transform and measure
+    record = filtered_record(aligned, GUARD)
+    write_spectra(folder / "spectrum.csv", record, filtered_record(reference, GUARD))
+    figures = tone_figures(record, TONE_BIN, TONE_DBFS)
+    expected_peak = (10 ** (TONE_DBFS / 20)) * 8 * UNIT_VOLTS
+    tone_peak = 2 * np.abs(np.fft.rfft(record))[TONE_BIN] / RECORD
+    window = wave["time"] >= retiming_edge + PERIOD * EXPECTED_LAG
+    power = -(vdd * wave["ivdda"] + vddd * wave["ivddd"])
+    power_mw = 1e3 * np.trapezoid(power[window], wave["time"][window]) / np.ptp(wave["time"][window])
+
+    print(f"peak_bin_error = {figures['peak_bin_error']}")
+    print(f"sndr_db = {figures['sndr_db']:.3f}")
+    print(f"tone_gain_db = {20 * np.log10(tone_peak / expected_peak):.3f}")
+    print(f"power_mw = {power_mw:.4f}")
+    if args.supply_tone:
+        print(f"spur_25mhz_dbfs = {spur_dbfs(record, TONE_BIN, 4, TONE_DBFS):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"tone: measurement failed: {error}")
