@@ -8,9 +8,15 @@ RTL       := rtl/efb_modulator.sv
 HOST_SO   := build/cosim/tone_host.so
 WORDS_SVH := build/cosim/tone_words.svh
 
-.PHONY: all cosim rtl-bench reset-bench sta-loop unit-tests signoff tone test clean
+PIP_PACKAGES := pytest numpy matplotlib
+
+.PHONY: all setup cosim rtl-bench reset-bench sta-loop unit-tests signoff tone test clean
 
 all: cosim
+
+# Python packages that the benches, tests and plots import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PIP_PACKAGES)
 
 # Modulator and tone host for ngspice's d_cosim
 cosim: $(HOST_SO)
@@ -38,7 +44,7 @@ sta-loop:
 	TMPDIR=/tmp yosys -q -l build/sta/yosys.log flow/sta_loop.ys
 	sta -no_splash -exit flow/sta_loop.tcl | tee build/sta/sta.log
 
-unit-tests:
+unit-tests: setup
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration; prints the pending list first
@@ -50,7 +56,7 @@ signoff: cosim
 	done
 
 # Main job: the tone through the whole circuit at typical, with its spectrum
-tone: cosim
+tone: setup cosim
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) doc/plot_spectrum.py build/signoff/kernelsteer.sim.tone/spec/tone/tt doc/tone_spectrum_tt.png
 

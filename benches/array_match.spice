@@ -5,6 +5,9 @@ vdda vdda 0 {vdd}
 vhigh high 0 {vddd}
 iref vdda iref 100u
 
+* start every operating point near the bias, away from the resistor model's runaway solution
+.nodeset v(vbn)=0.5 v(iref)=0.5 v(vbc)=0.7
+
 * switch gates, every unit toward outn to start
 vsw0 sw0 0 0
 vsw1 sw1 0 0
@@ -57,6 +60,9 @@ alter vswb0 dc = 0
 op
 let unit = -i(vap)
 set current0 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw0 dc = 0
 alter vswb0 dc = $&high
 alter vsw1 dc = $&high
@@ -64,6 +70,9 @@ alter vswb1 dc = 0
 op
 let unit = -i(vap)
 set current1 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw1 dc = 0
 alter vswb1 dc = $&high
 alter vsw2 dc = $&high
@@ -71,6 +80,9 @@ alter vswb2 dc = 0
 op
 let unit = -i(vap)
 set current2 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw2 dc = 0
 alter vswb2 dc = $&high
 alter vsw3 dc = $&high
@@ -78,6 +90,9 @@ alter vswb3 dc = 0
 op
 let unit = -i(vap)
 set current3 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw3 dc = 0
 alter vswb3 dc = $&high
 alter vsw4 dc = $&high
@@ -85,6 +100,9 @@ alter vswb4 dc = 0
 op
 let unit = -i(vap)
 set current4 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw4 dc = 0
 alter vswb4 dc = $&high
 alter vsw5 dc = $&high
@@ -92,6 +110,9 @@ alter vswb5 dc = 0
 op
 let unit = -i(vap)
 set current5 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw5 dc = 0
 alter vswb5 dc = $&high
 alter vsw6 dc = $&high
@@ -99,6 +120,9 @@ alter vswb6 dc = 0
 op
 let unit = -i(vap)
 set current6 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw6 dc = 0
 alter vswb6 dc = $&high
 alter vsw7 dc = $&high
@@ -106,6 +130,9 @@ alter vswb7 dc = 0
 op
 let unit = -i(vap)
 set current7 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw7 dc = 0
 alter vswb7 dc = $&high
 alter vsw8 dc = $&high
@@ -113,6 +140,9 @@ alter vswb8 dc = 0
 op
 let unit = -i(vap)
 set current8 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw8 dc = 0
 alter vswb8 dc = $&high
 alter vsw9 dc = $&high
@@ -120,6 +150,9 @@ alter vswb9 dc = 0
 op
 let unit = -i(vap)
 set current9 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw9 dc = 0
 alter vswb9 dc = $&high
 alter vsw10 dc = $&high
@@ -127,6 +160,9 @@ alter vswb10 dc = 0
 op
 let unit = -i(vap)
 set current10 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw10 dc = 0
 alter vswb10 dc = $&high
 alter vsw11 dc = $&high
@@ -134,6 +170,9 @@ alter vswb11 dc = 0
 op
 let unit = -i(vap)
 set current11 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw11 dc = 0
 alter vswb11 dc = $&high
 alter vsw12 dc = $&high
@@ -141,6 +180,9 @@ alter vswb12 dc = 0
 op
 let unit = -i(vap)
 set current12 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw12 dc = 0
 alter vswb12 dc = $&high
 alter vsw13 dc = $&high
@@ -148,6 +190,9 @@ alter vswb13 dc = 0
 op
 let unit = -i(vap)
 set current13 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw13 dc = 0
 alter vswb13 dc = $&high
 alter vsw14 dc = $&high
@@ -155,6 +200,9 @@ alter vswb14 dc = 0
 op
 let unit = -i(vap)
 set current14 = $&unit
+if v(vbn) > v(vdda)
+  echo "Error: operating point left the supply range"
+end
 alter vsw14 dc = 0
 alter vswb14 dc = $&high
 

@@ -48,7 +48,6 @@ set num_threads=1
 save v(outp) v(outn) v(clk) v(b3) v(vddd) v(xarr.xu0.tail)
 tran 2p 15n 0 5p
 let diff = v(outn) - v(outp)
-let lsb = 0.04
 let half = v(vddd)[0] / 2
 
 * retiming edge that launches the step, the first clk rise after b3 moves
@@ -56,16 +55,18 @@ meas tran tb3 when v(b3)=half rise=1
 meas tran tclkedge when v(clk)=half rise=1 td=tb3
 meas tran before avg diff from=7.5n to=8.5n
 meas tran after avg diff from=13.2n to=14.8n
-let units = (after - before) / lsb
+let lsb = (after - before) / 8
+let step_mv = (after - before) * 1000
 
 * last time the output leaves half an LSB of its final value
 let error = abs(diff - after)
-meas tran tsettle when error=0.02 cross=last
+let half_lsb = lsb / 2
+meas tran tsettle when error=half_lsb cross=last
 meas tran residue max error from=14n to=14.8n
 let settle_ns = (tsettle - tclkedge) * 1e9
 meas tran tail_dip min v(xarr.xu0.tail) from=10n to=12.5n
 
-echo "step_units = $&units"
+echo "step_mv = $&step_mv"
 echo "settle_ns = $&settle_ns"
 echo "residue_v = $&residue"
 echo "tail_dip_v = $&tail_dip"

@@ -1,8 +1,10 @@
 * thermometer decoder
 
 * Gate cells
-* The first rank drives two gates each and is kept small. The output rank drives a t line
-* across the driver row (10 fF wire and a flip-flop input), so it is about twice as wide.
+* Each first-rank output drives one gate of each output half and 2 fF of wire. Each output
+* gate drives a t line across the driver row (10 fF of wire and a flip-flop input). Stacked
+* p devices are 2.5 to 3 times the n width because the lv pmos is weak and the t lines must
+* settle within 0.8 ns of the clk edge at the slow corners.
 .subckt thermometer_decoder_inv a y vddd vss wn=0.6u wp=1.0u
 xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xp y a vddd vddd sg13_lv_pmos w={wp} l=0.13u

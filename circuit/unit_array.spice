@@ -19,8 +19,8 @@ xu13 sw13 swb13 outp outn vbn vbc vss unit_cell
 xu14 sw14 swb14 outp outn vbn vbc vss unit_cell
 
 * dummy completing the 4x4 centroid grid, gates off
-xmds vss vss vss vss sg13_lv_nmos w=56u l=1.7u ng=8
-xmdc vss vss vss vss sg13_lv_nmos w=60u l=0.2u ng=8
+xmds vss vss vss vss sg13_lv_nmos w=80u l=1.2u ng=8
+xmdc vss vss vss vss sg13_lv_nmos w=100u l=0.2u ng=10
 
 * wire loads, output rails across the array
 cwp outp vss 40f
@@ -28,8 +28,8 @@ cwn outn vss 40f
 .ends unit_array
 
 .subckt unit_cell sw swb outp outn vbn vbc vss
-xms src vbn vss vss sg13_lv_nmos w=56u l=1.7u ng=8     ; 95 um2 for 0.4% sigma, W/L 33 leaves Vds margin at ss cold
-xmc tail vbc src vss sg13_lv_nmos w=60u l=0.2u ng=8    ; low Vdsat, raises the unit output impedance
+xms src vbn vss vss sg13_lv_nmos w=80u l=1.2u ng=8     ; 96 um2 for 0.4% sigma, W/L 67 keeps Vdsat low for the ss_hot stack
+xmc tail vbc src vss sg13_lv_nmos w=100u l=0.2u ng=10  ; low Vdsat, raises the unit output impedance
 xmp outp sw tail vss sg13_lv_nmos w=32u l=0.2u ng=4    ; L from the ss cold Vt sweep, W keeps the tail at 0.44 V
 xmn outn swb tail vss sg13_lv_nmos w=32u l=0.2u ng=4
 cws src vss 5f      ; wire

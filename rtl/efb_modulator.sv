@@ -1,40 +1,4 @@
-// efb_modulator: third-order error-feedback delta-sigma modulator, 8x8 block form.
-//
-// Reference (model/reference.py, exact integer arithmetic), per sample n:
-//   x  clamped to [-1184, 1183]
-//   F(n) = A(e(n-1)) - A(e(n-2)) + e(n-3),  A(e) = 3e - floor(e/8)
-//   v(n) = x(n) + 1920 - F(n)
-//   y(n) = floor((v(n) + 127) / 256),  e(n) = 256 y(n) - v(n)   (e in [-128,127], y in [0,15])
-//
-// Block form.  Modulo 256, with X = x + 1920 and f = e >>> 3,
-//   e(n) = 3e(n-1) - 3e(n-2) + e(n-3) - X(n) - f(n-1) + f(n-2),
-// and e(n) is the signed byte of that residue.  Solving this recurrence over one
-// word (samples k = 0..7, state a = e(-1), b = e(-2), c = e(-3)):
-//   e(k) = GS(k) + GX(k) - sum_{j=0}^{k-1} (k-j) f(j)                 (mod 256)
-//   GX(k) = -sum_{i=0}^{k} h(k-i) X(i),   h(m) = (m+1)(m+2)/2          (input only)
-//   GS(k) = (k+2)(k+3)/2 a - (k+1)(k+3) b + (k+1)(k+2)/2 c
-//           + h(k) (b >>> 3) - (k+1) (a >>> 3)                         (state only)
-// The loop is  e(k) = T(k) - f(k-1):  one 8-bit add of the late 5-bit operand f(k-1).
-// T(k) = GS(k) + GX(k) - k f(0) - (k-1) f(1) - ... - 2 f(k-2) is a side sum that
-// takes in f(j) as soon as it exists (one add per stage, ending with -2 f(k-2)).
-//
-// Codes, one clock later from registered errors (off the loop):
-//   v + e = 256 y exactly, so y = (X - F + e) >> 8, evaluated mod 4096
-//   (X - F + e lies in [0, 3840]).
-//
-// Pipeline (all flops rising clk_word, ASYNCHRONOUS active-low reset rst_n):
-//   edge w   : x_q   <= x                        (word sampled)
-//   edge w+1 : gx_q  <= GX(word), x2_q <= X      (input prefix sums, off loop)
-//   edge w+2 : e_q   <= e(0..7)                  (the loop: one clock)
-//   edge w+3 : code  <= y(0..7)                  (codes from registered errors)
-// LATENCY: the codes of the word sampled at rising edge w appear on `code`
-// after rising edge w+3 (code is a flop output).
-// Reset: every flop is cleared.  The first word sampled after rst_n is released
-// sees all past errors = 0 (the pipeline bubbles carry GX = 0, which keeps the
-// error state at 0).  `code` reads 0 until the first word's codes arrive.
-//
-// Ports: sample k of a word is x[12k+11:12k] (two's complement), its code is
-// code[4k+3:4k]; k = 0 is first in time.
+// Error-feedback modulator, 8x8 block form
 
 /* verilator lint_off UNUSEDSIGNAL */
 module efb_modulator (
@@ -44,16 +8,16 @@ module efb_modulator (
   output logic [31:0] code
 );
 
-  // helper: e >>> 3 as a byte
+  // e >>> 3 as a byte
   function automatic logic [7:0] fsh(input logic [7:0] e);
     fsh = {{3{e[7]}}, e[7:3]};
   endfunction
 
-  // ------------------------------------------------------------------ stage 0
+  // stage 0, word sampled
   logic [95:0] x_q;
   logic        v1_q;     // 1 once x_q holds a sampled word
 
-  // ------------------------------------------------- stage 1: clamp, X, GX
+  // stage 1, clamp and input prefix sums
   logic [95:0] xx;       // X = clamp(x) + 1920, 12-bit unsigned, per sample
   logic [63:0] gx;       // GX(k) mod 256
   for (genvar k = 0; k < 8; k++) begin : g_in
@@ -77,7 +41,9 @@ module efb_modulator (
   logic [63:0] gx_q;
   logic [95:0] x2_q;
 
-  // ------------------------------------------------------- stage 2: the loop
+  // stage 2, the loop
+  // Each e(k) is T(k) - f(k-1) modulo 256, so the only add on the loop takes the
+  // late 5-bit f of the previous sample. T(k) collects f(j) as each one settles.
   logic [63:0] e_q;      // errors of the last word through the loop (state)
   logic [7:0]  sa, sb, sc, fa, fb;
   assign sa = e_q[63:56];   // e(-1)
@@ -124,7 +90,8 @@ module efb_modulator (
   logic [95:0] x3_q;
   logic [23:0] ep_q;     // {e(-1), e(-2), e(-3)} of the word in stage 3
 
-  // --------------------------------------------------- stage 3: codes
+  // stage 3, codes from registered errors
+  // v + e = 256 y exactly, so y = (X - F + e) >> 8, taken modulo 4096.
   logic [87:0] ext;      // e(-3) .. e(7) of the word in stage 3, e(m) at ext[8*(m+3)]
   logic [31:0] y;
   assign ext = {e_q, ep_q};
@@ -136,12 +103,14 @@ module efb_modulator (
     assign e3 = {{4{ext[8*k+7]}},     ext[8*k +: 8]};
     assign f1 = {{7{ext[8*(k+2)+7]}}, ext[8*(k+2)+3 +: 5]};
     assign f2 = {{7{ext[8*(k+1)+7]}}, ext[8*(k+1)+3 +: 5]};
-    // X - F + e with F = 3e1 - f1 - 3e2 + f2 + e3; an exact multiple of 256
+    // X - F + e with F = 3e1 - f1 - 3e2 + f2 + e3
     assign s = x3_q[12*k +: 12] - 12'd3 * e1 + f1 + 12'd3 * e2 - f2 - e3 + e0;
     assign y[4*k +: 4] = s[11:8];
   end
 
-  // ----------------------------------------------------------------- flops
+  // pipeline registers
+  // Codes of the word sampled on edge w leave on edge w + 3. Pipeline bubbles after
+  // reset carry GX = 0, which keeps the error state at 0 for the first word.
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       x_q  <= '0;

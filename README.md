@@ -1,0 +1,63 @@
+# kernelsteer
+
+kernelsteer is a 4-bit noise-shaped current-steering transmit DAC for the baseband of a wideband OFDM radio on IHP SG13G2. It converts at 800 MS/s, eight times oversampled for a 50 MHz band. A third-order error-feedback modulator, built as the 8x8 block filter of its loop, runs at 100 MHz on eight 12-bit samples a word and hands eight 4-bit codes a word to a transistor back end of sg13_lv devices at 1.2 V. The back end serializes the codes to 800 MS/s, decodes each to 15 thermometer lines, retimes them in the switch drivers and steers fifteen 400 uA unit currents into 50 ohm per side.
+
+```
+ host words            +---------------+  code[31:0]  +------------+  b[3:0]  +-------------+  t[14:0]
+ x[95:0] @ 100 MHz --> | efb_modulator | -----------> | serializer | -------> | thermometer | ------+
+                       |  (RTL)        |              |  8:1, /8   |          |   decoder   |       |
+                       +-------^-------+              +--^------+--+          +-------------+       v
+                               |  clk_word (100 MHz)     |      |                         +---------------+
+                               +-------------------------+      | clk (800 MHz)           | switch_driver |
+                                                                +------------------------>|  x15, retime  |
+                                                                                          +-------+-------+
+ iref (100 uA) --> bias_mirror --vbn, vbc--> unit_array (15 cells + switch pairs + dummies) <-----+ sw, swb
+                                                   |                  |
+                                                 outp               outn --> termination 50 ohm to vdda
+```
+
+## Results
+
+Every figure below comes from `signoff sim signoff/kernelsteer.toml BENCH --corner CORNER` on the schematic (kit devices, estimated wire loads), or from the logic benches. doc/runs.md lists the runs with their CPU time. Rows of the specification that are not met or not built yet are in signoff/pending.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Unit current sigma, mean of 20 samples (%) | <= 0.8 | 0.298 | | | | schematic, array_match |
+| Unit current (uA) | 380 to 420 | | | | | schematic, array_match |
+| Settling to 1/2 LSB, step 0 to 8 (ns) | <= 0.9 | 0.423 | | | | schematic, step |
+| Tone peak bin error (bins) | 0 | 0 | | | | schematic, tone |
+| In-band SNDR, 128 samples (dB) | | 62.8 | | | | schematic, tone |
+| 25 MHz supply spur (dBFS) | <= -50 | -83.3 | | | | schematic, supply_tone |
+| Supply power, modulator excluded (mW) | <= 20 | 7.98 | | | | schematic, tone |
+| RTL against the serial reference (mismatches in 4096 samples) | 0 | 0 | | | | logic, rtl |
+| Modulator outputs unknown after reset (bits) | 0 | 0 | | | | logic, reset |
+
+## Running it
+
+The project needs the `signoff` command, which judges every bench against the locked limits of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The tools are expected on the PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenSTA (`sta`) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT`. The two commands below install the Python packages they need (pytest, NumPy, Matplotlib) from PyPI.
+
+To run the main job, the 18.75 MHz -6 dBFS tone through the modulator and every analog block as transistors at the typical corner, with its spectrum plot in doc/tone_spectrum_tt.png:
+
+    make tone
+
+To run the tests, which build the modulator from source, run the unit tests and then `signoff run` on every configuration in signoff/:
+
+    make test
+
+A whole run takes about half an hour on 8 cores. `make sta-loop` times the modulator loop on the slow Liberty corner, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | One SPICE subcircuit a block, with the reason for each size beside the device |
+| rtl/ | The modulator in SystemVerilog |
+| model/ | The serial Python reference of the modulator |
+| measure/ | FFT, filtering, alignment and tone figures, as product code |
+| benches/ | ngspice decks, the tone bench and the logic benches |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | Unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
+| flow/ | Synthesis and timing scripts of the modulator loop |
+| doc/ | The design review table, runs, design failures and plots |
