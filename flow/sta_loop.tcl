@@ -1,5 +1,4 @@
-# OpenSTA timing of the synthesized efb_modulator (make sta-loop).
-# Slow corner Liberty, 10 ns clk_word, 5% derate, ideal clock, no wire load.
+# Loop timing of efb_modulator
 read_liberty build/sta/slow.lib
 read_verilog build/sta/efb_modulator.syn.v
 link_design efb_modulator

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Icarus Verilog reset test of efb_modulator: prints `unknown_outputs = N`.
-
-Builds benches/reset/tb_reset.sv with rtl/efb_modulator.sv (iverilog -g2012) into
-build/reset/ and runs it with vvp.  Exits non-zero if it cannot build or run, or
-if the figure line is missing; N itself is judged by the caller.
-"""
+"""Modulator reset test in Icarus"""
 
 import os
 import re

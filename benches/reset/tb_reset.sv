@@ -1,10 +1,4 @@
-// Icarus reset test for efb_modulator.
-// Every register starts unknown (no initial values).  The bench clocks the block
-// with rst_n = 1 for two words (code is expected to be X then), asserts rst_n
-// asynchronously for two words, releases it between edges, then drives known
-// words.  It counts the bits of `code` that are X or Z right after reset and
-// after each of the next 8 rising edges, and prints `unknown_outputs = N`
-// (the sum over these 9 checks).
+// Reset test of efb_modulator
 `timescale 1ns/1ps
 module tb_reset;
   logic        clk_word = 1'b0;

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Verilator bench: efb_modulator RTL against the serial Python reference.
-
-Builds rtl/efb_modulator.sv with benches/rtl/tb_efb.cpp into build/rtl/, drives
-directed segments (each from reset) and 4096 random full-range samples, and
-compares every code with model/reference.py.  Prints per-segment mismatches,
-then the two figure lines `mismatches = N` and `samples = N` (random samples
-compared).  Exits non-zero if the build or simulation fails, if any output is
-missing, or if any code mismatches.
-"""
+"""Modulator RTL against the serial reference"""
 
 import os
 import resource
