@@ -16,6 +16,23 @@ kernelsteer is a 4-bit noise-shaped current-steering transmit DAC for the baseba
                                                  outp               outn --> termination 50 ohm to vdda
 ```
 
+## Design
+
+The modulator (rtl/efb_modulator.sv, doc/modulator.md) is the block form of the error-feedback loop of "A Time-Interleaved ΔΣ-DAC Architecture Clocked at the Nyquist Rate" (J. Pham and A. Chan Carusone, IEEE Transactions on Circuits and Systems II, 2008), Section IV-B, with the filtered error rounded up as documented in doc/modulator.md. Its code output is a register. The serializer divides clk by 8 from reset with a Johnson counter, and clk_word rises on the first clk edge after rst_n is released. It loads samples 0 to 3 into static latches on the sixth clk edge after clk_word rises and samples 4 to 7 on the seventh, and sends them out through a transmission-gate multiplexer and a flip-flop per bit. A two-level decoder turns b into 15 thermometer lines.
+
+Each switch driver retimes its line with a static flip-flop, as in Section V and Fig. 6 of the same paper. The true path has two inverters and the complement path a transmission gate and an inverter, and a cross-coupled pair holds the crossing high. The driver was sized so that up and down steps reach the output at the same time, because any difference turns the shaped noise into in-band error (doc/failures/driver-delay-asymmetry.md). Each unit cell has an 80u/1.2u source, a 100u/0.2u cascode and a 32u/0.2u switch pair, biased by a wide-swing cascoded mirror from the 100 uA reference. The termination is 50 ohm of rsil per side to vdda.
+
+| Block | File | Transistors |
+|---|---|---|
+| serializer | circuit/serializer.spice | 522 |
+| thermometer_decoder | circuit/thermometer_decoder.spice | 94 |
+| switch_driver, 15 instances | circuit/switch_driver.spice | 30 each |
+| unit_array, 15 cells and dummies | circuit/unit_array.spice | 62 |
+| bias_mirror | circuit/bias_mirror.spice | 6, with an rppd and two MIM capacitors |
+| termination | circuit/termination.spice | 2 resistors |
+
+The output sample is the mean of v(outn) - v(outp) over one clock period from the retiming edge, which rises by 40 mV for each unit. A code c turns on units 0 to c-1 toward outp. Host sample n appears as output sample n + 32, counting clk edges from the release of rst_n.
+
 ## Results
 
 Every figure below comes from `signoff sim signoff/kernelsteer.toml BENCH --corner CORNER` on the schematic (kit devices, estimated wire loads), or from the logic benches. doc/runs.md lists the runs with their CPU time. Rows of the specification that are not met or not built yet are in signoff/pending.
