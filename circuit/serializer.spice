@@ -8,7 +8,7 @@ xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xp y a vddd vddd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
-* Two-input NAND, sized to drive a select line of 4 pass gates and 10 fF
+* Two-input NAND, sized to drive a select inverter
 .subckt serializer_nand2 a b y vddd vss wn=0.8u wp=0.7u
 xna y a mid vss sg13_lv_nmos w={wn} l=0.13u
 xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
@@ -43,19 +43,21 @@ xp2 pmid a vddd vddd sg13_lv_pmos w={wp} l=0.13u
 * Static latch, transparent while en is high, y is the inverted input
 .subckt serializer_latch d y en enb vddd vss
 xin d store en enb vddd vss serializer_pass
-xout store y vddd vss serializer_inv wn=0.4u wp=0.6u
+xout store y vddd vss serializer_inv wn=0.6u wp=1.0u
 xhold y store enb en vddd vss serializer_clocked_inv
 .ends
 
-* Counter flip-flop on the rising edge of clkp, qb is the slave storage node
-* The slave stage is widened because q and qb each drive two select gates and a flop.
+* Counter flip-flop on the rising edge of clkp
+* qb has its own inverter, because the slave storage node behind a pass gate rose too
+* slowly under the select and word clock loads at ss_cold.
 .subckt serializer_flop d q qb clkp clkn vddd vss
 xmaster d master clkn clkp vddd vss serializer_pass
 xmasterinv master masterb vddd vss serializer_inv wn=0.6u wp=0.9u
 xmasterhold masterb master clkp clkn vddd vss serializer_clocked_inv
-xslave masterb qb clkp clkn vddd vss serializer_pass wn=0.6u wp=0.6u
-xslaveinv qb q vddd vss serializer_inv wn=0.8u wp=1.2u
-xslavehold q qb clkn clkp vddd vss serializer_clocked_inv
+xslave masterb slave clkp clkn vddd vss serializer_pass wn=0.6u wp=0.6u
+xslaveinv slave q vddd vss serializer_inv wn=0.8u wp=1.2u
+xslavehold q slave clkn clkp vddd vss serializer_clocked_inv
+xqb q qb vddd vss serializer_inv wn=0.8u wp=1.2u
 .ends
 
 * Output flip-flop, q is the inverted d
@@ -117,42 +119,42 @@ cclk_word clk_word vss 10f
 * One select is high in each clk period, slot j starts on clk edge Ej.
 * Each decodes two adjacent counter stages, so only one input changes per edge and the selects do not glitch.
 xslotb0 q0 qb1 slotb0 vddd vss serializer_nand2
-xslot0 slotb0 slot0 vddd vss serializer_inv wn=0.6u wp=0.9u
+xslot0 slotb0 slot0 vddd vss serializer_inv wn=1.0u wp=1.6u
 * wire
 cslot0 slot0 vss 10f
 cslotb0 slotb0 vss 10f
 xslotb1 q1 qb2 slotb1 vddd vss serializer_nand2
-xslot1 slotb1 slot1 vddd vss serializer_inv wn=0.6u wp=0.9u
+xslot1 slotb1 slot1 vddd vss serializer_inv wn=1.0u wp=1.6u
 * wire
 cslot1 slot1 vss 10f
 cslotb1 slotb1 vss 10f
 xslotb2 q2 qb3 slotb2 vddd vss serializer_nand2
-xslot2 slotb2 slot2 vddd vss serializer_inv wn=0.6u wp=0.9u
+xslot2 slotb2 slot2 vddd vss serializer_inv wn=1.0u wp=1.6u
 * wire
 cslot2 slot2 vss 10f
 cslotb2 slotb2 vss 10f
 xslotb3 q3 q0 slotb3 vddd vss serializer_nand2
-xslot3 slotb3 slot3 vddd vss serializer_inv wn=0.6u wp=0.9u
+xslot3 slotb3 slot3 vddd vss serializer_inv wn=1.0u wp=1.6u
 * wire
 cslot3 slot3 vss 10f
 cslotb3 slotb3 vss 10f
 xslotb4 qb0 q1 slotb4 vddd vss serializer_nand2
-xslot4 slotb4 slot4 vddd vss serializer_inv wn=0.6u wp=0.9u
+xslot4 slotb4 slot4 vddd vss serializer_inv wn=1.0u wp=1.6u
 * wire
 cslot4 slot4 vss 10f
 cslotb4 slotb4 vss 10f
 xslotb5 qb1 q2 slotb5 vddd vss serializer_nand2
-xslot5 slotb5 slot5 vddd vss serializer_inv wn=0.6u wp=0.9u
+xslot5 slotb5 slot5 vddd vss serializer_inv wn=1.0u wp=1.6u
 * wire
 cslot5 slot5 vss 10f
 cslotb5 slotb5 vss 10f
 xslotb6 qb2 q3 slotb6 vddd vss serializer_nand2
-xslot6 slotb6 slot6 vddd vss serializer_inv wn=0.6u wp=0.9u
+xslot6 slotb6 slot6 vddd vss serializer_inv wn=1.0u wp=1.6u
 * wire
 cslot6 slot6 vss 10f
 cslotb6 slotb6 vss 10f
 xslotb7 qb3 qb0 slotb7 vddd vss serializer_nand2
-xslot7 slotb7 slot7 vddd vss serializer_inv wn=0.6u wp=0.9u
+xslot7 slotb7 slot7 vddd vss serializer_inv wn=1.0u wp=1.6u
 * wire
 cslot7 slot7 vss 10f
 cslotb7 slotb7 vss 10f
@@ -240,39 +242,42 @@ cheld30 held30 vss 2f
 cheld31 held31 vss 2f
 
 * Sample mux
+* The pass gates and the latch outputs behind them are wider than the rest of the
+* block, because the mux node must settle within one period at ss_cold with vddd
+* 40 mV low, where minimum gates left b flops near metastable.
 * Sample k is read in slot k+6 (mod 8) and launched on b by the next clk edge.
-xmux0_0 held0 mux0 slot6 slotb6 vddd vss serializer_pass
-xmux0_1 held4 mux0 slot7 slotb7 vddd vss serializer_pass
-xmux0_2 held8 mux0 slot0 slotb0 vddd vss serializer_pass
-xmux0_3 held12 mux0 slot1 slotb1 vddd vss serializer_pass
-xmux0_4 held16 mux0 slot2 slotb2 vddd vss serializer_pass
-xmux0_5 held20 mux0 slot3 slotb3 vddd vss serializer_pass
-xmux0_6 held24 mux0 slot4 slotb4 vddd vss serializer_pass
-xmux0_7 held28 mux0 slot5 slotb5 vddd vss serializer_pass
-xmux1_0 held1 mux1 slot6 slotb6 vddd vss serializer_pass
-xmux1_1 held5 mux1 slot7 slotb7 vddd vss serializer_pass
-xmux1_2 held9 mux1 slot0 slotb0 vddd vss serializer_pass
-xmux1_3 held13 mux1 slot1 slotb1 vddd vss serializer_pass
-xmux1_4 held17 mux1 slot2 slotb2 vddd vss serializer_pass
-xmux1_5 held21 mux1 slot3 slotb3 vddd vss serializer_pass
-xmux1_6 held25 mux1 slot4 slotb4 vddd vss serializer_pass
-xmux1_7 held29 mux1 slot5 slotb5 vddd vss serializer_pass
-xmux2_0 held2 mux2 slot6 slotb6 vddd vss serializer_pass
-xmux2_1 held6 mux2 slot7 slotb7 vddd vss serializer_pass
-xmux2_2 held10 mux2 slot0 slotb0 vddd vss serializer_pass
-xmux2_3 held14 mux2 slot1 slotb1 vddd vss serializer_pass
-xmux2_4 held18 mux2 slot2 slotb2 vddd vss serializer_pass
-xmux2_5 held22 mux2 slot3 slotb3 vddd vss serializer_pass
-xmux2_6 held26 mux2 slot4 slotb4 vddd vss serializer_pass
-xmux2_7 held30 mux2 slot5 slotb5 vddd vss serializer_pass
-xmux3_0 held3 mux3 slot6 slotb6 vddd vss serializer_pass
-xmux3_1 held7 mux3 slot7 slotb7 vddd vss serializer_pass
-xmux3_2 held11 mux3 slot0 slotb0 vddd vss serializer_pass
-xmux3_3 held15 mux3 slot1 slotb1 vddd vss serializer_pass
-xmux3_4 held19 mux3 slot2 slotb2 vddd vss serializer_pass
-xmux3_5 held23 mux3 slot3 slotb3 vddd vss serializer_pass
-xmux3_6 held27 mux3 slot4 slotb4 vddd vss serializer_pass
-xmux3_7 held31 mux3 slot5 slotb5 vddd vss serializer_pass
+xmux0_0 held0 mux0 slot6 slotb6 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux0_1 held4 mux0 slot7 slotb7 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux0_2 held8 mux0 slot0 slotb0 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux0_3 held12 mux0 slot1 slotb1 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux0_4 held16 mux0 slot2 slotb2 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux0_5 held20 mux0 slot3 slotb3 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux0_6 held24 mux0 slot4 slotb4 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux0_7 held28 mux0 slot5 slotb5 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux1_0 held1 mux1 slot6 slotb6 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux1_1 held5 mux1 slot7 slotb7 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux1_2 held9 mux1 slot0 slotb0 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux1_3 held13 mux1 slot1 slotb1 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux1_4 held17 mux1 slot2 slotb2 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux1_5 held21 mux1 slot3 slotb3 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux1_6 held25 mux1 slot4 slotb4 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux1_7 held29 mux1 slot5 slotb5 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux2_0 held2 mux2 slot6 slotb6 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux2_1 held6 mux2 slot7 slotb7 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux2_2 held10 mux2 slot0 slotb0 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux2_3 held14 mux2 slot1 slotb1 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux2_4 held18 mux2 slot2 slotb2 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux2_5 held22 mux2 slot3 slotb3 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux2_6 held26 mux2 slot4 slotb4 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux2_7 held30 mux2 slot5 slotb5 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux3_0 held3 mux3 slot6 slotb6 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux3_1 held7 mux3 slot7 slotb7 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux3_2 held11 mux3 slot0 slotb0 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux3_3 held15 mux3 slot1 slotb1 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux3_4 held19 mux3 slot2 slotb2 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux3_5 held23 mux3 slot3 slotb3 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux3_6 held27 mux3 slot4 slotb4 vddd vss serializer_pass wn=0.5u wp=0.9u
+xmux3_7 held31 mux3 slot5 slotb5 vddd vss serializer_pass wn=0.5u wp=0.9u
 * wire
 cmux0 mux0 vss 5f
 cmux1 mux1 vss 5f

@@ -24,7 +24,7 @@ Each switch driver retimes its line with a static flip-flop, as in Section V and
 
 | Block | File | Transistors |
 |---|---|---|
-| serializer | circuit/serializer.spice | 522 |
+| serializer | circuit/serializer.spice | 530 |
 | thermometer_decoder | circuit/thermometer_decoder.spice | 94 |
 | switch_driver, 15 instances | circuit/switch_driver.spice | 30 each |
 | unit_array, 15 cells and dummies | circuit/unit_array.spice | 62 |
