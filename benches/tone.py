@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.tone_words import TONE_BIN, WORD_COUNT, host_samples
+from benches.tone_words import TONE_BIN, host_samples
 from measure import GUARD, RECORD, MeasureError, align, filtered_record, read_wrdata, samples_from_waveform, spur_dbfs, tone_figures
 from model.reference import modulate
 
@@ -148,8 +149,6 @@ def rising_edge(time_axis, clock, threshold, after):
 
 
 def resource_children():
-    import resource
-
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 

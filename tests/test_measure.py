@@ -309,25 +309,12 @@ def test_read_wrdata_fails_on_empty_file(tmp_path):
         read_wrdata(write(tmp_path / "out.txt", ""), ["outp", "outn"])
 
 
-def test_read_wrdata_fails_on_garbled_token(tmp_path):
-    path = write(tmp_path / "out.txt",
-                 " 0.0e+00  1.0e-01  0.0e+00  2.0e-01\n"
-                 " 1.0e-10  1.5e-0x  1.0e-10  2.5e-01\n")
-    with pytest.raises(MeasureError, match=":2:"):
-        read_wrdata(path, ["outp", "outn"])
-
-
-def test_read_wrdata_fails_on_short_row(tmp_path):
-    path = write(tmp_path / "out.txt",
-                 " 0.0e+00  1.0e-01  0.0e+00  2.0e-01\n"
-                 " 1.0e-10  1.5e-01  1.0e-10\n")
-    with pytest.raises(MeasureError, match="3 fields"):
-        read_wrdata(path, ["outp", "outn"])
-
-
-def test_read_wrdata_fails_on_differing_time_columns(tmp_path):
-    path = write(tmp_path / "out.txt",
-                 " 0.0e+00  1.0e-01  0.0e+00  2.0e-01\n"
-                 " 1.0e-10  1.5e-01  2.0e-10  2.5e-01\n")
-    with pytest.raises(MeasureError, match="time column"):
+@pytest.mark.parametrize("second_row, message", [
+    (" 1.0e-10  1.5e-0x  1.0e-10  2.5e-01", ":2:"),
+    (" 1.0e-10  1.5e-01  1.0e-10", "3 fields"),
+    (" 1.0e-10  1.5e-01  2.0e-10  2.5e-01", "time column"),
+], ids=["garbled_token", "short_row", "differing_time_columns"])
+def test_read_wrdata_fails_on_bad_row(tmp_path, second_row, message):
+    path = write(tmp_path / "out.txt", " 0.0e+00  1.0e-01  0.0e+00  2.0e-01\n" + second_row + "\n")
+    with pytest.raises(MeasureError, match=message):
         read_wrdata(path, ["outp", "outn"])

@@ -35,19 +35,30 @@ The output sample is the mean of v(outn) - v(outp) over one clock period from th
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/kernelsteer.toml BENCH --corner CORNER` on the schematic (kit devices, estimated wire loads), or from the logic benches. doc/runs.md lists the runs with their CPU time. Rows of the specification that are not met or not built yet are in signoff/pending.
+Every figure below comes from one whole sign-off run, `make test` through `.ci/run` on a clean clone (SIGNOFF OPEN, 2026-12-22, 26 minutes on 8 cores). The analog figures are from the schematic (kit devices, estimated wire loads, no extracted layout), and the logic figures from the RTL. Rows that are not met or not built yet (the model rows, the flow rows and the layout) are in signoff/pending.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Unit current sigma, mean of 20 samples (%) | <= 0.8 | 0.298 | | | | schematic, array_match |
-| Unit current (uA) | 380 to 420 | | | | | schematic, array_match |
-| Settling to 1/2 LSB, step 0 to 8 (ns) | <= 0.9 | 0.423 | | | | schematic, step |
-| Tone peak bin error (bins) | 0 | 0 | | | | schematic, tone |
-| In-band SNDR, 128 samples (dB) | | 62.8 | | | | schematic, tone |
-| 25 MHz supply spur (dBFS) | <= -50 | -83.3 | | | | schematic, supply_tone |
-| Supply power, modulator excluded (mW) | <= 20 | 7.98 | | | | schematic, tone |
-| RTL against the serial reference (mismatches in 4096 samples) | 0 | 0 | | | | logic, rtl |
-| Modulator outputs unknown after reset (bits) | 0 | 0 | | | | logic, reset |
+| Unit current sigma, mean of 20 samples (%) | <= 0.8 | 0.389 | 0.464 | 0.330 | 0.341 | schematic, array_match |
+| Unit current (uA) | 380 to 420 | 402.2 | 399.2 | 400.4 | 406.1 | schematic, array_match |
+| Source Vds - Vdsat at code 15, vddd 20 mV low (mV) | >= 30 | 70.0 | 74.7 | 46.0 | 69.3 | schematic, array_match |
+| Cascode Vds - Vdsat at code 15, vddd 20 mV low (mV) | >= 30 | 223.8 | 99.1 | 49.8 | 347.7 | schematic, array_match |
+| outp at code 15 (V) | >= 0.65 | 0.899 | 0.811 | 0.679 | 1.009 | schematic, array_match |
+| Settling to 1/2 LSB, step 0 to 8 (ns) | <= 0.9 | 0.449 | 0.628 | 0.703 | 0.363 | schematic, step |
+| Toggling unit error (mV) | <= 0.5 | 0.172 | 0.136 | 0.213 | 0.179 | schematic, unit_toggle |
+| Serializer and decoder pattern errors | 0 | 0 | 0 | 0 | 0 | schematic, digital |
+| Clock edge to thermometer lines settled (ns) | <= 0.8 | 0.485 | 0.762 | 0.766 | 0.353 | schematic, digital |
+| Tone peak bin error (bins) | 0 | 0 | 0 | 0 | 0 | schematic, tone |
+| Tone level against -6 dBFS (dB) | -3 to 3 | -0.02 | -1.00 | 2.47 | 0.26 | schematic, tone |
+| In-band SNDR, 128 filtered samples (dB) | none | 62.2 | 65.2 | 62.8 | 60.3 | schematic, tone |
+| 25 MHz supply spur (dBFS) | <= -50 | -80.2 | -82.0 | -79.0 | -77.6 | schematic, supply_tone |
+| Supply power, modulator excluded (mW) | <= 20 | 8.01 | | | | schematic, tone |
+| RTL against the serial reference (mismatches, 4096 random samples) | 0 | 0 | | | | RTL, rtl |
+| Modulator outputs unknown after reset (bits) | 0 | 0 | | | | RTL, reset |
+
+The planted faults half_mirror_ratio, iref_open and driver_skew were each caught in that run. The ideal codes of the same tone give 66.4 dB of in-band SNDR. The spectrum of the tt run is below.
+
+![Tone spectrum at tt](doc/tone_spectrum_tt.png)
 
 ## Running it
 

@@ -11,9 +11,9 @@ Each bench was run alone with `signoff sim signoff/kernelsteer.toml BENCH --corn
 | array_match | 21 | 0.18 | 15 operating points a run |
 | step | 1 | 0.51 | 15 ns transient |
 | unit_toggle | 1 | 0.20 | 40 ns transient |
-| digital | 1 | 3.1 | 60 ns transient of serializer and decoder |
-| tone | 1 | 18.1 | 256 ns of the whole chain, modulator in d_cosim, reltol 2e-4 |
-| supply_tone | 1 | STONE_TT | as tone, with 20 mV at 25 MHz on vddd |
+| digital | 1 | 3.1 | 78 ns transient of serializer and decoder, before the serializer resize |
+| tone | 1 | 18.1 | 256 ns of the whole chain, modulator in d_cosim, reltol 2e-4 (18.3 in the whole run below) |
+| supply_tone | 1 | 18.5 | as tone, with 20 mV at 25 MHz on vddd, taken from the whole run below |
 | rtl | 1 | 0.16 | Verilator build and 4096 random samples, from a clean build folder |
 | reset | 1 | 0.01 | Icarus |
 
@@ -61,4 +61,11 @@ The whole sign-off run, with every bench at every corner, is recorded below.
 
 ## Whole sign-off run
 
-WHOLE_RUN
+`.ci/run` was run once on a clean clone of this repository, with a copy of the shared folder beside it and an empty HOME, on this 8-core machine. It installed the Python packages, ran the 32 unit tests, built the tone host for d_cosim and ran `signoff run signoff/kernelsteer.toml`. It took 26 minutes from start to end (19:22 to 19:48), of which the spec check took 1480 s, and ended SIGNOFF OPEN with exit 0. Every row that failed is on signoff/pending: sfdr and model_agreement (no model yet) and the five flow rows. The three planted faults were caught in 23 s. README.md lists its figures by corner.
+
+| Bench at each corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tone, CPU minutes of ngspice | 18.3 | 16.6 | 14.2 | 18.5 |
+| supply_tone, CPU minutes of ngspice | 18.5 | 16.2 | 14.8 | 18.7 |
+
+An earlier whole run, before the serializer resize, failed supply_spur at ss_cold with -31.3 dBFS (doc/failures/serializer-mux-supply-droop.md). The fix was checked with `signoff sim signoff/kernelsteer.toml digital --corner ss_cold --at vddd=1.04`, which read 0 pattern errors against 103 before.
