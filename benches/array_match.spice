@@ -53,176 +53,25 @@ xterm outp outn vdda 0 termination
 set num_threads=1
 op
 let high = v(high)
+set high_volts = $&high
+set currents = ( )
 
 * steer one unit at a time to outp
-alter vsw0 dc = $&high
-alter vswb0 dc = 0
-op
-let unit = -i(vap)
-set current0 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
+foreach unit_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  alter vsw$unit_index dc = $high_volts
+  alter vswb$unit_index dc = 0
+  op
+  let unit = -i(vap)
+  set currents = ( $currents $&unit )
+  if v(vbn) > v(vdda)
+    echo "Error: operating point left the supply range"
+  end
+  alter vsw$unit_index dc = 0
+  alter vswb$unit_index dc = $high_volts
 end
-alter vsw0 dc = 0
-alter vswb0 dc = $&high
-alter vsw1 dc = $&high
-alter vswb1 dc = 0
-op
-let unit = -i(vap)
-set current1 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw1 dc = 0
-alter vswb1 dc = $&high
-alter vsw2 dc = $&high
-alter vswb2 dc = 0
-op
-let unit = -i(vap)
-set current2 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw2 dc = 0
-alter vswb2 dc = $&high
-alter vsw3 dc = $&high
-alter vswb3 dc = 0
-op
-let unit = -i(vap)
-set current3 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw3 dc = 0
-alter vswb3 dc = $&high
-alter vsw4 dc = $&high
-alter vswb4 dc = 0
-op
-let unit = -i(vap)
-set current4 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw4 dc = 0
-alter vswb4 dc = $&high
-alter vsw5 dc = $&high
-alter vswb5 dc = 0
-op
-let unit = -i(vap)
-set current5 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw5 dc = 0
-alter vswb5 dc = $&high
-alter vsw6 dc = $&high
-alter vswb6 dc = 0
-op
-let unit = -i(vap)
-set current6 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw6 dc = 0
-alter vswb6 dc = $&high
-alter vsw7 dc = $&high
-alter vswb7 dc = 0
-op
-let unit = -i(vap)
-set current7 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw7 dc = 0
-alter vswb7 dc = $&high
-alter vsw8 dc = $&high
-alter vswb8 dc = 0
-op
-let unit = -i(vap)
-set current8 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw8 dc = 0
-alter vswb8 dc = $&high
-alter vsw9 dc = $&high
-alter vswb9 dc = 0
-op
-let unit = -i(vap)
-set current9 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw9 dc = 0
-alter vswb9 dc = $&high
-alter vsw10 dc = $&high
-alter vswb10 dc = 0
-op
-let unit = -i(vap)
-set current10 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw10 dc = 0
-alter vswb10 dc = $&high
-alter vsw11 dc = $&high
-alter vswb11 dc = 0
-op
-let unit = -i(vap)
-set current11 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw11 dc = 0
-alter vswb11 dc = $&high
-alter vsw12 dc = $&high
-alter vswb12 dc = 0
-op
-let unit = -i(vap)
-set current12 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw12 dc = 0
-alter vswb12 dc = $&high
-alter vsw13 dc = $&high
-alter vswb13 dc = 0
-op
-let unit = -i(vap)
-set current13 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw13 dc = 0
-alter vswb13 dc = $&high
-alter vsw14 dc = $&high
-alter vswb14 dc = 0
-op
-let unit = -i(vap)
-set current14 = $&unit
-if v(vbn) > v(vdda)
-  echo "Error: operating point left the supply range"
-end
-alter vsw14 dc = 0
-alter vswb14 dc = $&high
 
 * unit statistics
-let current = vector(15)
-let current[0] = $current0
-let current[1] = $current1
-let current[2] = $current2
-let current[3] = $current3
-let current[4] = $current4
-let current[5] = $current5
-let current[6] = $current6
-let current[7] = $current7
-let current[8] = $current8
-let current[9] = $current9
-let current[10] = $current10
-let current[11] = $current11
-let current[12] = $current12
-let current[13] = $current13
-let current[14] = $current14
+compose current values $currents
 let mean_current = mean(current)
 let deviation = current - mean_current
 let sigma = sqrt(mean(deviation * deviation) * 15 / 14)
@@ -233,36 +82,11 @@ echo "unit_sigma_pct = $&unit_sigma_pct"
 
 * code 15 with vddd 20 mV low
 let droop = high - 0.02
-alter vsw0 dc = $&droop
-alter vswb0 dc = 0
-alter vsw1 dc = $&droop
-alter vswb1 dc = 0
-alter vsw2 dc = $&droop
-alter vswb2 dc = 0
-alter vsw3 dc = $&droop
-alter vswb3 dc = 0
-alter vsw4 dc = $&droop
-alter vswb4 dc = 0
-alter vsw5 dc = $&droop
-alter vswb5 dc = 0
-alter vsw6 dc = $&droop
-alter vswb6 dc = 0
-alter vsw7 dc = $&droop
-alter vswb7 dc = 0
-alter vsw8 dc = $&droop
-alter vswb8 dc = 0
-alter vsw9 dc = $&droop
-alter vswb9 dc = 0
-alter vsw10 dc = $&droop
-alter vswb10 dc = 0
-alter vsw11 dc = $&droop
-alter vswb11 dc = 0
-alter vsw12 dc = $&droop
-alter vswb12 dc = 0
-alter vsw13 dc = $&droop
-alter vswb13 dc = 0
-alter vsw14 dc = $&droop
-alter vswb14 dc = 0
+set droop_volts = $&droop
+foreach unit_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  alter vsw$unit_index dc = $droop_volts
+  alter vswb$unit_index dc = 0
+end
 op
 let outp_low_v = v(outp)
 let source_margin = vector(15)
