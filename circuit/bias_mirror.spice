@@ -10,8 +10,8 @@ xdn vbn vss cap_cmim w=26u l=26u                          ; 1 pF holds vbn again
 * cascode bias leg, 25 uA
 xmcp p1 iref vss vss sg13_lv_nmos w=5u l=1.2u ng=1       ; sixteenth of the unit source
 xmp1 p1 p1 vdda vdda sg13_lv_pmos w=4u l=1u ng=1         ; long L for a quiet mirror
-xmp2 vbc p1 vdda vdda sg13_lv_pmos w=4u l=1u ng=1
+xmp2 vbc p1 vdda vdda sg13_lv_pmos w=4u l=1u ng=1         ; 1:1 copy of the 25 uA
 xmbc vbc vbc vss vss sg13_lv_nmos w=0.4u l=0.2u ng=1       ; narrow diode at the cascode length, tracks the unit Vdsat over corners
-xdc vbc vss cap_cmim w=26u l=26u
+xdc vbc vss cap_cmim w=26u l=26u                          ; 1 pF holds vbc against tail kickback
 
 .ends bias_mirror

@@ -19,8 +19,8 @@ xu13 sw13 swb13 outp outn vbn vbc vss unit_cell
 xu14 sw14 swb14 outp outn vbn vbc vss unit_cell
 
 * dummy completing the 4x4 centroid grid, gates off
-xmds vss vss vss vss sg13_lv_nmos w=80u l=1.2u ng=8
-xmdc vss vss vss vss sg13_lv_nmos w=100u l=0.2u ng=10
+xmds vss vss vss vss sg13_lv_nmos w=80u l=1.2u ng=8     ; same as a unit source, keeps its neighbours' surroundings
+xmdc vss vss vss vss sg13_lv_nmos w=100u l=0.2u ng=10  ; same as a unit cascode
 
 * wire loads, output rails across the array
 cwp outp vss 40f
