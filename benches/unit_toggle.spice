@@ -3,7 +3,7 @@
 * supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vpark park 0 {vddd}
+vpark park 0 {vdd}
 iref vdda iref 100u
 
 * clock, and data that holds low, toggles on 15 clocks, then holds high
@@ -13,7 +13,7 @@ vdata din 0 pwl(0 0 10.40n 0 10.46n {vddd} 11.65n {vddd} 11.71n 0 12.90n 0 12.96
 xbdata d din vddd 0 sg13g2_buf_1
 
 * unit 0 driven, the other fourteen parked on outn
-xdrv clk d sw swb vddd 0 switch_driver
+xdrv clk d sw swb vddd vdda 0 switch_driver
 xbias iref vbn vbc vdda 0 bias_mirror
 xarr sw 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + swb park park park park park park park park park park park park park park

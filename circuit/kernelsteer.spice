@@ -9,21 +9,21 @@ xdec b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + vddd vss thermometer_decoder
 
 * switch drivers, one per unit
-xdrv0 clk t0 sw0 swb0 vddd vss switch_driver
-xdrv1 clk t1 sw1 swb1 vddd vss switch_driver
-xdrv2 clk t2 sw2 swb2 vddd vss switch_driver
-xdrv3 clk t3 sw3 swb3 vddd vss switch_driver
-xdrv4 clk t4 sw4 swb4 vddd vss switch_driver
-xdrv5 clk t5 sw5 swb5 vddd vss switch_driver
-xdrv6 clk t6 sw6 swb6 vddd vss switch_driver
-xdrv7 clk t7 sw7 swb7 vddd vss switch_driver
-xdrv8 clk t8 sw8 swb8 vddd vss switch_driver
-xdrv9 clk t9 sw9 swb9 vddd vss switch_driver
-xdrv10 clk t10 sw10 swb10 vddd vss switch_driver
-xdrv11 clk t11 sw11 swb11 vddd vss switch_driver
-xdrv12 clk t12 sw12 swb12 vddd vss switch_driver
-xdrv13 clk t13 sw13 swb13 vddd vss switch_driver
-xdrv14 clk t14 sw14 swb14 vddd vss switch_driver
+xdrv0 clk t0 sw0 swb0 vddd vdda vss switch_driver
+xdrv1 clk t1 sw1 swb1 vddd vdda vss switch_driver
+xdrv2 clk t2 sw2 swb2 vddd vdda vss switch_driver
+xdrv3 clk t3 sw3 swb3 vddd vdda vss switch_driver
+xdrv4 clk t4 sw4 swb4 vddd vdda vss switch_driver
+xdrv5 clk t5 sw5 swb5 vddd vdda vss switch_driver
+xdrv6 clk t6 sw6 swb6 vddd vdda vss switch_driver
+xdrv7 clk t7 sw7 swb7 vddd vdda vss switch_driver
+xdrv8 clk t8 sw8 swb8 vddd vdda vss switch_driver
+xdrv9 clk t9 sw9 swb9 vddd vdda vss switch_driver
+xdrv10 clk t10 sw10 swb10 vddd vdda vss switch_driver
+xdrv11 clk t11 sw11 swb11 vddd vdda vss switch_driver
+xdrv12 clk t12 sw12 swb12 vddd vdda vss switch_driver
+xdrv13 clk t13 sw13 swb13 vddd vdda vss switch_driver
+xdrv14 clk t14 sw14 swb14 vddd vdda vss switch_driver
 
 * bias, array, termination
 xbias iref vbn vbc vdda vss bias_mirror

@@ -1,5 +1,5 @@
 * termination
 .subckt termination outp outn vdda vss
-xrp vdda outp vss rsil w=4u l=27.4u
-xrn vdda outn vss rsil w=4u l=27.4u
+xrp vdda outp vss rppd w=12u l=2.04u    ; 50 ohm at tt, rppd keeps the hot wcs value near 55 ohm
+xrn vdda outn vss rppd w=12u l=2.04u
 .ends
