@@ -14,7 +14,23 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.tone_words import TONE_BIN, host_samples
-from measure import GUARD, RECORD, MeasureError, align, filtered_record, read_wrdata, samples_from_waveform, spur_dbfs, tone_figures
+from measure import (
+    GUARD,
+    RECORD,
+    MeasureError,
+    align,
+    filtered_record,
+    induced_spur_dbfs,
+    largest_spur_dbfs,
+    read_wrdata,
+    rising_edge,
+    samples_from_waveform,
+    sine_amplitude,
+    spur_dbfs,
+    supply_power,
+    tone_figures,
+    tone_gain_db,
+)
 from model.reference import modulate
 
 PERIOD = 1.25e-9
@@ -22,8 +38,10 @@ FIRST_CLOCK_EDGE = 1.0e-9
 RESET_RELEASE = 6.5e-9
 SUPPLY_TONE_HZ = 25e6
 SUPPLY_TONE_PEAK = 0.02
+SUPPLY_BIN = 4
 TONE_DBFS = -6.0
 UNIT_VOLTS = 0.04
+FULL_SCALE = 8 * UNIT_VOLTS
 HOST_LIBRARY = ROOT / "build/cosim/tone_host.so"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -34,6 +52,8 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # sample n + 32.
 EXPECTED_LAG = 32
 LAG_SEARCH = 6
+FIRST_EDGE = FIRST_CLOCK_EDGE + PERIOD * np.ceil((RESET_RELEASE - FIRST_CLOCK_EDGE) / PERIOD)
+SAMPLES_NEEDED = EXPECTED_LAG + LAG_SEARCH + 2 * GUARD + RECORD + 1
 
 
 def environment(name):
@@ -58,6 +78,16 @@ def host_lines(vddd):
         lines.append(f"xcodebuf{k} code{k} rcode{k} vhost 0 sg13g2_buf_1")
     lines.append("cclk_word clk_word 0 20f")
     return lines
+
+
+def saved_vectors(supply_tone):
+    vectors = "v(outp) v(outn) v(clk) i(vdda) i(vddd)"
+    return vectors + " v(vddd)" if supply_tone else vectors
+
+
+def wrdata_columns(supply_tone):
+    columns = ["outp", "outn", "clk", "ivdda", "ivddd"]
+    return columns + ["vddd"] if supply_tone else columns
 
 
 def deck(stop, supply_tone):
@@ -101,9 +131,9 @@ def deck(stop, supply_tone):
         "",
         ".control",
         "set num_threads=1",
-        "save v(outp) v(outn) v(clk) i(vdda) i(vddd)",
+        f"save {saved_vectors(supply_tone)}",
         f"tran 10p {stop:.4g} 0 20p",
-        "wrdata waveform.txt v(outp) v(outn) v(clk) i(vdda) i(vddd)",
+        f"wrdata waveform.txt {saved_vectors(supply_tone)}",
         ".endc",
         ".end",
     ]
@@ -123,7 +153,7 @@ def simulate(folder, stop, supply_tone):
         errors = [line for line in text.splitlines() if "error" in line.lower()][:5]
         sys.exit(f"tone: ngspice failed ({done.returncode}): {errors}")
     print(f"tone: ngspice took {cpu / 60:.1f} CPU minutes", flush=True)
-    return read_wrdata(folder / "waveform.txt", ["outp", "outn", "clk", "ivdda", "ivddd"])
+    return read_wrdata(folder / "waveform.txt", wrdata_columns(supply_tone))
 
 
 def write_spectra(path, record, reference):
@@ -138,19 +168,59 @@ def write_spectra(path, record, reference):
     path.write_text("\n".join(rows) + "\n")
 
 
-def rising_edge(time_axis, clock, threshold, after):
-    """First upward crossing of the threshold after the given time, interpolated."""
-    above = clock >= threshold
-    crossings = np.flatnonzero(~above[:-1] & above[1:] & (time_axis[1:] > after))
-    if crossings.size == 0:
-        raise MeasureError(f"no clock edge after {after * 1e9:.2f} ns")
-    i = crossings[0]
-    return time_axis[i] + (threshold - clock[i]) * (time_axis[i + 1] - time_axis[i]) / (clock[i + 1] - clock[i])
-
-
 def resource_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def measure_run(wave, vdd, vddd, supply_tone):
+    """Figures of one run, with the transistor and ideal-code records for the plot."""
+    missing = [name for name in ["time", *wrdata_columns(supply_tone)] if name not in wave]
+    if missing:
+        raise MeasureError(f"waveform lacks {', '.join(missing)}")
+    retiming_edge = rising_edge(wave["time"], wave["clk"], vddd / 2, after=FIRST_EDGE - PERIOD / 2)
+    vdiff = wave["outn"] - wave["outp"]
+    samples = samples_from_waveform(wave["time"], vdiff, retiming_edge, PERIOD, SAMPLES_NEEDED)
+
+    # align to the reference codes and check the lag
+    codes = modulate(host_samples())
+    aligned, reference = align(samples, codes[:SAMPLES_NEEDED].astype(float), EXPECTED_LAG, LAG_SEARCH)
+    print(f"tone: aligned at lag {EXPECTED_LAG}, {aligned.size} samples", flush=True)
+
+    # filter and measure the spectrum
+    record = filtered_record(aligned, GUARD)
+    ideal = filtered_record(reference, GUARD)
+    spectrum = tone_figures(record, TONE_BIN, TONE_DBFS)
+    figures = {
+        "peak_bin_error": spectrum["peak_bin_error"],
+        "sndr_db": spectrum["sndr_db"],
+        "tone_gain_db": tone_gain_db(record, TONE_BIN, TONE_DBFS, FULL_SCALE),
+    }
+
+    # average the supply power from the expected lag on
+    window_start = retiming_edge + PERIOD * EXPECTED_LAG
+    power = supply_power(wave["time"], vdd, wave["ivdda"], vddd, wave["ivddd"], window_start, wave["time"][-1])
+    figures["power_mw"] = 1e3 * power
+
+    # measure the spurs
+    figures["spur_other_dbfs"] = largest_spur_dbfs(record, TONE_BIN, TONE_DBFS, skip=[SUPPLY_BIN])
+    if supply_tone:
+        figures["spur_25mhz_dbfs"] = spur_dbfs(record, TONE_BIN, SUPPLY_BIN, TONE_DBFS)
+        figures["spur_25mhz_induced_dbfs"] = induced_spur_dbfs(record, ideal, TONE_BIN, SUPPLY_BIN, TONE_DBFS)
+
+        # Fit vddd over the output record itself, which starts GUARD samples
+        # after the first aligned sample because the filter needs them.
+        record_start = retiming_edge + PERIOD * (EXPECTED_LAG + GUARD)
+        record_stop = record_start + PERIOD * RECORD
+        amplitude = sine_amplitude(wave["time"], wave["vddd"], SUPPLY_TONE_HZ, record_start, record_stop)
+        figures["supply_tone_mv"] = 1e3 * amplitude
+    return figures, record, ideal
+
+
+FORMATS = {
+    "peak_bin_error": "d",
+    "power_mw": ".4f",
+}
 
 
 def main():
@@ -163,37 +233,16 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     vddd = float(environment("SIGNOFF_VDDD"))
-    first_edge = FIRST_CLOCK_EDGE + PERIOD * np.ceil((RESET_RELEASE - FIRST_CLOCK_EDGE) / PERIOD)
-    needed = EXPECTED_LAG + LAG_SEARCH + 2 * GUARD + RECORD + 1
-    stop = first_edge + PERIOD * needed + 0.2e-9
+    stop = FIRST_EDGE + PERIOD * SAMPLES_NEEDED + 0.2e-9
 
-    # simulate and take one sample a period
+    # simulate and measure
     wave = simulate(folder, stop, args.supply_tone)
-    retiming_edge = rising_edge(wave["time"], wave["clk"], vddd / 2, after=first_edge - PERIOD / 2)
-    vdiff = wave["outn"] - wave["outp"]
-    samples = samples_from_waveform(wave["time"], vdiff, retiming_edge, PERIOD, needed)
+    figures, record, ideal = measure_run(wave, vdd, vddd, args.supply_tone)
+    write_spectra(folder / "spectrum.csv", record, ideal)
 
-    # align to the reference codes and check the lag
-    codes = modulate(host_samples())
-    aligned, reference = align(samples, codes[:needed].astype(float), EXPECTED_LAG, LAG_SEARCH)
-    print(f"tone: aligned at lag {EXPECTED_LAG}, {aligned.size} samples", flush=True)
-
-    # filter, transform and measure
-    record = filtered_record(aligned, GUARD)
-    write_spectra(folder / "spectrum.csv", record, filtered_record(reference, GUARD))
-    figures = tone_figures(record, TONE_BIN, TONE_DBFS)
-    expected_peak = (10 ** (TONE_DBFS / 20)) * 8 * UNIT_VOLTS
-    tone_peak = 2 * np.abs(np.fft.rfft(record))[TONE_BIN] / RECORD
-    window = wave["time"] >= retiming_edge + PERIOD * EXPECTED_LAG
-    power = -(vdd * wave["ivdda"] + vddd * wave["ivddd"])
-    power_mw = 1e3 * np.trapezoid(power[window], wave["time"][window]) / np.ptp(wave["time"][window])
-
-    print(f"peak_bin_error = {figures['peak_bin_error']}")
-    print(f"sndr_db = {figures['sndr_db']:.3f}")
-    print(f"tone_gain_db = {20 * np.log10(tone_peak / expected_peak):.3f}")
-    print(f"power_mw = {power_mw:.4f}")
-    if args.supply_tone:
-        print(f"spur_25mhz_dbfs = {spur_dbfs(record, TONE_BIN, 4, TONE_DBFS):.3f}")
+    # print the figures
+    for name, value in figures.items():
+        print(f"{name} = {value:{FORMATS.get(name, '.3f')}}")
 
 
 if __name__ == "__main__":

@@ -24,9 +24,17 @@ xloadn outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(clk) v(sw) v(swb) v(vddd)
 tran 2p 40n 0 5p
 let diff = v(outn) - v(outp)
+let half = v(vddd)[0] / 2
+
+* driver delay, clock edge to the crossing of sw and swb, turning on at 11 ns and off at 12.25 ns
+let crossing = v(sw) - v(swb)
+meas tran on_delay trig v(clk) val=half rise=9 targ crossing val=0 rise=1 td=10.9n
+meas tran off_delay trig v(clk) val=half rise=10 targ crossing val=0 fall=1 td=12.1n
+let driver_on_ps = 1e12 * on_delay
+let driver_off_ps = 1e12 * off_delay
 
 * a toggling unit should average halfway between its two static levels
 meas tran low avg diff from=6.25n to=8.75n
@@ -35,6 +43,8 @@ meas tran high avg diff from=31n to=39n
 let unit_step_mv = 1000 * (high - low)
 let toggle_error_mv = 1000 * abs(toggling - (low + high) / 2)
 echo "unit_step_mv = $&unit_step_mv"
+echo "driver_on_ps = $&driver_on_ps"
+echo "driver_off_ps = $&driver_off_ps"
 echo "toggle_error_mv = $&toggle_error_mv"
 .endc
 .end

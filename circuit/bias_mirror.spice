@@ -11,7 +11,7 @@ xdn vbn vss cap_cmim w=26u l=26u                          ; 1 pF holds vbn again
 xmcp p1 iref vss vss sg13_lv_nmos w=80u l=1.2u ng=8       ; a unit source, so the leg carries one unit
 xmp1 p1 p1 vdda vdda sg13_lv_pmos w=64u l=1u ng=8         ; long L for a quiet mirror, 64 um2 for matching
 xmp2 vbc p1 vdda vdda sg13_lv_pmos w=64u l=1u ng=8        ; 1:1 copy of the unit current
-xmbc vbc vbc vss vss sg13_lv_nmos w=7.2u l=0.2u ng=18     ; sixteen narrow fingers at the cascode length track the unit Vdsat, 1.3 um2 for 3.5 mV of sigma
+xmbc vbc vbc vss vss sg13_lv_nmos w=7.2u l=0.2u ng=18     ; narrow fingers at the cascode length track the unit Vdsat, 1.44 um2 for 3.3 mV of sigma
 xdc vbc vss cap_cmim w=26u l=26u                          ; 1 pF holds vbc against tail kickback
 
 .ends bias_mirror

@@ -7,12 +7,23 @@ from measure.spectrum import (
     GUARD,
     TAPS,
     filtered_record,
+    induced_spur_dbfs,
+    largest_spur_dbfs,
     lowpass_taps,
     sndr_difference,
     spur_dbfs,
     tone_figures,
+    tone_gain_db,
 )
-from measure.waveform import align, read_wrdata, samples_from_waveform
+from measure.waveform import (
+    align,
+    mean_over,
+    read_wrdata,
+    rising_edge,
+    samples_from_waveform,
+    sine_amplitude,
+    supply_power,
+)
 
 __all__ = [
     "BAND",
@@ -22,10 +33,17 @@ __all__ = [
     "MeasureError",
     "align",
     "filtered_record",
+    "induced_spur_dbfs",
+    "largest_spur_dbfs",
     "lowpass_taps",
+    "mean_over",
     "read_wrdata",
+    "rising_edge",
     "samples_from_waveform",
+    "sine_amplitude",
     "sndr_difference",
     "spur_dbfs",
+    "supply_power",
     "tone_figures",
+    "tone_gain_db",
 ]

@@ -151,3 +151,102 @@ def read_wrdata(path, columns):
     for index, name in enumerate(columns):
         data[name] = table[:, 2 * index + 1]
     return data
+
+
+def _checked(time, **values):
+    """Time and named values as float arrays, checked as one waveform."""
+    time = np.asarray(time, dtype=float)
+    arrays = {name: np.asarray(value, dtype=float) for name, value in values.items()}
+    for name, array in {"time": time, **arrays}.items():
+        if array.ndim != 1:
+            raise MeasureError(f"{name} must be one-dimensional")
+        if array.size == 0:
+            raise MeasureError(f"{name} is empty")
+        if array.size != time.size:
+            raise MeasureError(f"time holds {time.size} points, {name} {array.size}")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{name} holds a NaN or infinite value")
+    if time.size < 2:
+        raise MeasureError("waveform holds a single point")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("time is not strictly increasing")
+    return time, *arrays.values()
+
+
+def _check_span(time, start, stop):
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasureError(f"span {start:.6g} to {stop:.6g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"waveform spans {time[0]:.6g} to {time[-1]:.6g} s, "
+            f"not {start:.6g} to {stop:.6g} s")
+
+
+def mean_over(time, value, start, stop):
+    """Mean of a piecewise-linear waveform from start to stop."""
+    time, value = _checked(time, value=value)
+    _check_span(time, start, stop)
+    area = np.diff(_running_integral(time, value, np.array([start, stop])))[0]
+    return float(area / (stop - start))
+
+
+def supply_power(time, vdda, current_vdda, vddd, current_vddd, start, stop):
+    """Mean of -(vdda i(vdda) + vddd i(vddd)) from start to stop, in W.
+
+    An ngspice source current flows in at its positive node, so a supply that
+    delivers power reads a negative current.
+    """
+    time, current_vdda, current_vddd = _checked(
+        time, current_vdda=current_vdda, current_vddd=current_vddd)
+    if not (np.isfinite(vdda) and np.isfinite(vddd)):
+        raise MeasureError(f"supply voltages {vdda} and {vddd} must be finite")
+    power = -(vdda * current_vdda + vddd * current_vddd)
+    return mean_over(time, power, start, stop)
+
+
+def rising_edge(time, clock, threshold, after):
+    """First upward crossing of threshold after the given time, interpolated."""
+    time, clock = _checked(time, clock=clock)
+    if not (np.isfinite(threshold) and np.isfinite(after)):
+        raise MeasureError(f"threshold {threshold} and time {after} must be finite")
+
+    # Interpolate every upward crossing
+    below = clock < threshold
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+
+    # Take the first one after the given time
+    later = crossings[crossings > after]
+    if later.size == 0:
+        raise MeasureError(f"no rising clock edge after {after * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def sine_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of a sine of known frequency fitted with an offset from start to stop.
+
+    The piecewise-linear waveform is resampled on a uniform grid much finer than
+    its own steps, so the fit weights every instant of the span equally.
+    """
+    time, value = _checked(time, value=value)
+    _check_span(time, start, stop)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"frequency {frequency} must be positive")
+    if (stop - start) * frequency < 1:
+        raise MeasureError(
+            f"span of {(stop - start) * 1e9:.3f} ns is under one cycle at {frequency / 1e6:.3f} MHz")
+
+    # Resample the span
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    grid = np.linspace(start, stop, max(4096, 8 * inside))
+    sampled = np.interp(grid, time, value)
+
+    # Fit offset, cosine and sine with trapezoid weights
+    weight = np.ones(grid.size)
+    weight[[0, -1]] = 0.5
+    phase = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack([np.ones(grid.size), np.cos(phase), np.sin(phase)])
+    root = np.sqrt(weight)
+    fit = np.linalg.lstsq(basis * root[:, None], sampled * root, rcond=None)[0]
+    return float(np.hypot(fit[1], fit[2]))

@@ -1,0 +1,140 @@
+"""Tone bench on synthetic waveforms"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches import tone  # noqa: E402
+from benches.tone_words import host_samples  # noqa: E402
+from model.reference import modulate  # noqa: E402
+
+VDD = 1.2
+VDDD = 1.1
+CURRENT_VDDA = 6e-3
+CURRENT_VDDD = 2e-3
+STEP_PS = 10
+PERIOD_PS = 1250
+CLOCK_PS = 1000
+RAMP_PS = 60
+COUPLING = 0.0506
+IDLE_CODE = 7
+
+COMMON = ["peak_bin_error", "sndr_db", "tone_gain_db", "power_mw", "spur_other_dbfs"]
+SUPPLY = ["spur_25mhz_dbfs", "spur_25mhz_induced_dbfs", "supply_tone_mv"]
+
+
+def synthetic_wave(supply_tone):
+    """ngspice columns of an ideal back end, the codes of host sample n in output sample n + 32."""
+    stop_ps = int(round(tone.FIRST_EDGE * 1e12)) + PERIOD_PS * tone.SAMPLES_NEEDED + 200
+    time_ps = np.arange(0, stop_ps + 1, STEP_PS)
+    time = time_ps * 1e-12
+
+    # Build the clock with unequal high and low times
+    phase = (time_ps - CLOCK_PS) % PERIOD_PS
+    clk = np.interp(phase, [0, RAMP_PS, 400, 400 + RAMP_PS, PERIOD_PS], [0, VDDD, VDDD, 0, 0])
+    clk[time_ps < CLOCK_PS] = 0.0
+
+    # Step the output at every retiming edge
+    retiming_ps = int(round(tone.FIRST_EDGE * 1e12)) + RAMP_PS // 2
+    codes = modulate(host_samples()).astype(float)
+    stream = np.concatenate([np.full(tone.EXPECTED_LAG, IDLE_CODE), codes])
+    sample = np.clip((time_ps - retiming_ps) // PERIOD_PS, -1, len(stream) - 1)
+    vdiff = 0.04 * np.where(sample >= 0, stream[np.maximum(sample, 0)], IDLE_CODE) - 0.3
+
+    # Put the supply tone on vddd and couple part of it into the output
+    vddd = np.full(time.size, VDDD)
+    if supply_tone:
+        vddd += tone.SUPPLY_TONE_PEAK * np.sin(2 * np.pi * tone.SUPPLY_TONE_HZ * time + 0.6)
+        vdiff += COUPLING * (vddd - VDDD)
+
+    wave = {
+        "time": time,
+        "outp": 0.9 - vdiff / 2,
+        "outn": 0.9 + vdiff / 2,
+        "clk": clk,
+        "ivdda": np.full(time.size, -CURRENT_VDDA),
+        "ivddd": np.full(time.size, -CURRENT_VDDD),
+    }
+    if supply_tone:
+        wave["vddd"] = vddd
+    return wave
+
+
+def test_figures_of_an_ideal_back_end():
+    figures, record, ideal = tone.measure_run(synthetic_wave(False), VDD, VDDD, False)
+    print("tone: " + ", ".join(f"{name} {value:.3f}" for name, value in figures.items()))
+    assert list(figures) == COMMON
+    assert figures["peak_bin_error"] == 0
+    assert figures["sndr_db"] == pytest.approx(66.4, abs=1.0)
+    assert figures["tone_gain_db"] == pytest.approx(0.0, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(1e3 * (VDD * CURRENT_VDDA + VDDD * CURRENT_VDDD), abs=1e-6)
+    assert figures["spur_other_dbfs"] < -65
+    assert np.allclose(record, 0.04 * ideal - 0.3, atol=1e-3)
+
+
+def test_figures_of_a_back_end_with_a_supply_tone():
+    figures, _, _ = tone.measure_run(synthetic_wave(True), VDD, VDDD, True)
+    print("supply_tone: " + ", ".join(f"{name} {value:.3f}" for name, value in figures.items()))
+    assert list(figures) == COMMON + SUPPLY
+    assert figures["supply_tone_mv"] == pytest.approx(1e3 * tone.SUPPLY_TONE_PEAK, rel=1e-3)
+
+    # Coupling of 0.0506 puts about 1.01 mV, -50 dBFS of 0.32 V, into the output
+    assert figures["spur_25mhz_induced_dbfs"] == pytest.approx(-50.0, abs=0.5)
+    assert figures["spur_25mhz_dbfs"] == pytest.approx(-50.0, abs=1.0)
+    assert figures["spur_other_dbfs"] < -65
+
+
+def test_induced_spur_of_a_clean_supply_reads_far_below():
+    wave = synthetic_wave(False)
+    wave["vddd"] = np.full(wave["time"].size, VDDD)
+    figures, _, _ = tone.measure_run(wave, VDD, VDDD, True)
+    assert figures["supply_tone_mv"] < 1e-6
+    assert figures["spur_25mhz_induced_dbfs"] < -120
+
+
+def test_run_fails_without_vddd_column():
+    with pytest.raises(tone.MeasureError, match="lacks vddd"):
+        tone.measure_run(synthetic_wave(False), VDD, VDDD, True)
+
+
+def test_run_fails_on_a_garbled_clock():
+    wave = synthetic_wave(False)
+    wave["clk"][100] = np.nan
+    with pytest.raises(tone.MeasureError, match="NaN"):
+        tone.measure_run(wave, VDD, VDDD, False)
+
+
+@pytest.mark.parametrize("supply_tone", [False, True])
+def test_deck_writes_the_columns_it_reads(monkeypatch, supply_tone):
+    for name in ["SIGNOFF_VDD", "SIGNOFF_VDDD"]:
+        monkeypatch.setenv(name, "1.2")
+    for name in ["PDK_ROOT", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        monkeypatch.setenv(name, "/absent")
+    lines = tone.deck(300e-9, supply_tone).splitlines()
+    written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
+    saved = next(line for line in lines if line.startswith("save")).split()[1:]
+    assert written == saved
+    assert len(written) == len(tone.wrdata_columns(supply_tone))
+    assert ("v(vddd)" in written) == supply_tone
+
+
+@pytest.mark.parametrize("supply_tone", [False, True])
+def test_main_prints_the_figure_names(monkeypatch, capsys, tmp_path, supply_tone):
+    library = tmp_path / "tone_host.so"
+    library.touch()
+    monkeypatch.setattr(tone, "HOST_LIBRARY", library)
+    monkeypatch.setattr(tone, "simulate", lambda folder, stop, supply: synthetic_wave(supply))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    monkeypatch.setattr(sys, "argv", ["tone.py"] + (["--supply-tone"] if supply_tone else []))
+    tone.main()
+
+    # Check the printed names and the spectrum file
+    printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert printed == COMMON + (SUPPLY if supply_tone else [])
+    assert (tmp_path / "spectrum.csv").read_text().count("\n") == tone.RECORD // 2 + 1
