@@ -10,7 +10,7 @@ WORDS_SVH := build/cosim/tone_words.svh
 
 PIP_PACKAGES := pytest numpy matplotlib
 
-.PHONY: all setup cosim rtl-bench reset-bench sta-loop unit-tests signoff tone test clean
+.PHONY: all setup cosim rtl-bench reset-bench sta-loop unit-tests signoff tone crossings test clean
 
 all: cosim
 
@@ -47,8 +47,15 @@ sta-loop:
 unit-tests: setup
 	$(PYTHON) -m pytest -q tests
 
+# Unit array layout, drawn by klayout -zz, which loads the kit's SG13_dev PCells (the Python module alone does not)
+.PHONY: layout
+layout: build/layout/unit_array.gds
+
+build/layout/unit_array.gds: layout/unit_array.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/unit_array.py
+
 # Sign-off of every configuration; prints the pending list first
-signoff: cosim
+signoff: cosim layout
 	@echo "Pending items (signoff/pending):"; cat signoff/pending; echo
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -59,6 +66,25 @@ signoff: cosim
 tone: setup cosim
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) doc/plot_spectrum.py build/signoff/kernelsteer.sim.tone/spec/tone/tt doc/tone_spectrum_tt.png
+
+# Shortest bench of each block at the crossings of the supply, temperature and
+# passive ranges, outside CI; misses are printed and recorded, not fatal
+CROSSINGS     := benches/crossings.toml
+CROSS_BENCHES := array_match step unit_toggle digital switch_margin
+CROSS_CASES   := ss_cold: ss_hot:vdd=1.32,vddd=1.32 ff_hot:vdd=1.08,vddd=1.08 ff_hot:temp=-40 \
+                 ss_bcs_cold: ss_bcs_cold:vdd=1.32,vddd=1.32 ff_wcs_hot: ff_wcs_hot:vdd=1.32,vddd=1.32 \
+                 ss_hot:vdd=1.08,vddd=1.32 ss_hot:vdd=1.32,vddd=1.08 ff_hot:vdd=1.08,vddd=1.32 ff_hot:vdd=1.32,vddd=1.08
+
+crossings: setup
+	mkdir -p build/crossings
+	rm -f build/crossings/summary.txt
+	@for case in $(CROSS_CASES); do \
+	  corner=$${case%%:*}; at=$${case#*:}; flags=""; name=$$corner; \
+	  for setting in $$(echo $$at | tr , ' '); do flags="$$flags --at $$setting"; name="$${name}_$$setting"; done; \
+	  echo "crossing $$corner $$at"; \
+	  signoff sim $(CROSSINGS) $(CROSS_BENCHES) --corner $$corner --samples 0 $$flags --out build/crossings/$$name \
+	    | grep -v '^Not a sign-off' | tee -a build/crossings/summary.txt; \
+	done
 
 test: unit-tests signoff
 

@@ -20,7 +20,7 @@ xu12 sw12 swb12 outp outn vbn vbc src12 tail12 vss unit_cell
 xu13 sw13 swb13 outp outn vbn vbc src13 tail13 vss unit_cell
 xu14 sw14 swb14 outp outn vbn vbc src14 tail14 vss unit_cell
 
-* dummy source segments, four inside the 8x8 matrix and a ring of 36 around it
+* dummy source segments, the four corners of the 8x8 matrix and a ring of 36 around it
 xds0 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 xds1 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 xds2 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
@@ -71,10 +71,6 @@ xdsp0 outp vss vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 xdsn0 outn vss vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 xdsp1 outp vss vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 xdsn1 outn vss vss vss sg13_lv_nmos w=40u l=0.13u ng=4
-
-* wire loads, output rails across the array
-cwp outp vss 40f
-cwn outn vss 40f
 .ends unit_array
 
 .subckt unit_cell sw swb outp outn vbn vbc src tail vss
@@ -86,6 +82,4 @@ xmsd src vbn vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 xmc tail vbc src vss sg13_lv_nmos w=100u l=0.2u ng=10  ; low Vdsat, raises the unit output impedance
 xmp outp sw tail vss sg13_lv_nmos w=40u l=0.13u ng=4    ; minimum L for the highest Vt, which keeps the switch saturated at ff_hot
 xmn outn swb tail vss sg13_lv_nmos w=40u l=0.13u ng=4
-cws src vss 10f     ; wire across the four segments
-cwt tail vss 10f    ; wire
 .ends unit_cell
