@@ -54,8 +54,16 @@ layout: build/layout/unit_array.gds
 build/layout/unit_array.gds: layout/unit_array.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/unit_array.py
 
+# Extracted array for the converter's benches, each device's fingers merged
+.PHONY: extract
+extract: build/extracted/unit_array_merged.spice
+
+build/extracted/unit_array_merged.spice: build/layout/unit_array.gds flow/merge_fingers.py circuit/unit_array.spice
+	signoff extract signoff/unit_array.toml unit_array
+	$(PYTHON) flow/merge_fingers.py build/extracted/unit_array.spice $@
+
 # Sign-off of every configuration; prints the pending list first
-signoff: cosim layout
+signoff: cosim layout extract
 	@echo "Pending items (signoff/pending):"; cat signoff/pending; echo
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -63,7 +71,7 @@ signoff: cosim layout
 	done
 
 # Main job: the tone through the whole circuit at typical, with its spectrum
-tone: setup cosim
+tone: setup cosim extract
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) doc/plot_spectrum.py build/signoff/kernelsteer.sim.tone/spec/tone/tt doc/tone_spectrum_tt.png
 
