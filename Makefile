@@ -83,16 +83,16 @@ CROSS_CASES   := ss_cold: ss_hot:vdd=1.32,vddd=1.32 ff_hot:vdd=1.08,vddd=1.08 ff
                  ss_bcs_cold: ss_bcs_cold:vdd=1.32,vddd=1.32 ff_wcs_hot: ff_wcs_hot:vdd=1.32,vddd=1.32 \
                  ss_hot:vdd=1.08,vddd=1.32 ss_hot:vdd=1.32,vddd=1.08 ff_hot:vdd=1.08,vddd=1.32 ff_hot:vdd=1.32,vddd=1.08
 
-crossings: setup
+crossings: setup extract
 	mkdir -p build/crossings
-	rm -f build/crossings/summary.txt
-	@for case in $(CROSS_CASES); do \
-	  corner=$${case%%:*}; at=$${case#*:}; flags=""; name=$$corner; \
-	  for setting in $$(echo $$at | tr , ' '); do flags="$$flags --at $$setting"; name="$${name}_$$setting"; done; \
+	rm -f build/crossings/*.txt
+	@for case in $(CROSS_CASES); do echo $$case; done | xargs -P 4 -I CASE sh -c '\
+	  case=CASE; corner=$${case%%:*}; at=$${case#*:}; flags=""; name=$$corner; \
+	  for setting in $$(echo $$at | tr , " "); do flags="$$flags --at $$setting"; name="$${name}_$$setting"; done; \
 	  echo "crossing $$corner $$at"; \
 	  signoff sim $(CROSSINGS) $(CROSS_BENCHES) --corner $$corner --samples 0 $$flags --out build/crossings/$$name \
-	    | grep -v '^Not a sign-off' | tee -a build/crossings/summary.txt; \
-	done
+	    > build/crossings/$$name.txt 2>&1'
+	@cat build/crossings/*.txt | grep -v '^Not a sign-off'
 
 test: unit-tests signoff
 

@@ -1,48 +1,80 @@
 * array_match: unit currents one at a time
 
-* bias and termination stay schematic where the array is drawn
+* bias, termination and the drivers' output stage stay schematic where the array is drawn
 .include $ROOT/circuit/bias_mirror.spice
 .include $ROOT/circuit/termination.spice
+.include $ROOT/circuit/switch_driver.spice
 
 * supplies and reference
 vdda vdda 0 {vdd}
-vhigh high 0 {vdd}
+vhigh high 0 {vddd}
 iref vdda iref 100u
 
 * start every operating point near the bias, away from the resistor model's runaway solution
 .nodeset v(vbn)=0.5 v(iref)=0.5 v(vbc)=0.7
 
-* switch gates at the drivers' vdda rail, every unit toward outn to start
-vsw0 sw0 0 0
-vsw1 sw1 0 0
-vsw2 sw2 0 0
-vsw3 sw3 0 0
-vsw4 sw4 0 0
-vsw5 sw5 0 0
-vsw6 sw6 0 0
-vsw7 sw7 0 0
-vsw8 sw8 0 0
-vsw9 sw9 0 0
-vsw10 sw10 0 0
-vsw11 sw11 0 0
-vsw12 sw12 0 0
-vsw13 sw13 0 0
-vsw14 sw14 0 0
-vswb0 swb0 0 {vdd}
-vswb1 swb1 0 {vdd}
-vswb2 swb2 0 {vdd}
-vswb3 swb3 0 {vdd}
-vswb4 swb4 0 {vdd}
-vswb5 swb5 0 {vdd}
-vswb6 swb6 0 {vdd}
-vswb7 swb7 0 {vdd}
-vswb8 swb8 0 {vdd}
-vswb9 swb9 0 {vdd}
-vswb10 swb10 0 {vdd}
-vswb11 swb11 0 {vdd}
-vswb12 swb12 0 {vdd}
-vswb13 swb13 0 {vdd}
-vswb14 swb14 0 {vdd}
+* Each gate is driven as in the switch driver, by an output inverter on vdda from a
+* vddd-level input. Every unit points toward outn to start.
+vin0 in0 0 {vddd}
+vin1 in1 0 {vddd}
+vin2 in2 0 {vddd}
+vin3 in3 0 {vddd}
+vin4 in4 0 {vddd}
+vin5 in5 0 {vddd}
+vin6 in6 0 {vddd}
+vin7 in7 0 {vddd}
+vin8 in8 0 {vddd}
+vin9 in9 0 {vddd}
+vin10 in10 0 {vddd}
+vin11 in11 0 {vddd}
+vin12 in12 0 {vddd}
+vin13 in13 0 {vddd}
+vin14 in14 0 {vddd}
+vinb0 inb0 0 0
+vinb1 inb1 0 0
+vinb2 inb2 0 0
+vinb3 inb3 0 0
+vinb4 inb4 0 0
+vinb5 inb5 0 0
+vinb6 inb6 0 0
+vinb7 inb7 0 0
+vinb8 inb8 0 0
+vinb9 inb9 0 0
+vinb10 inb10 0 0
+vinb11 inb11 0 0
+vinb12 inb12 0 0
+vinb13 inb13 0 0
+vinb14 inb14 0 0
+xgate0 sw0 in0 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate1 sw1 in1 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate2 sw2 in2 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate3 sw3 in3 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate4 sw4 in4 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate5 sw5 in5 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate6 sw6 in6 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate7 sw7 in7 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate8 sw8 in8 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate9 sw9 in9 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate10 sw10 in10 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate11 sw11 in11 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate12 sw12 in12 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate13 sw13 in13 vdda 0 switch_driver_inv wn=2u wp=6u
+xgate14 sw14 in14 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb0 swb0 inb0 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb1 swb1 inb1 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb2 swb2 inb2 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb3 swb3 inb3 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb4 swb4 inb4 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb5 swb5 inb5 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb6 swb6 inb6 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb7 swb7 inb7 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb8 swb8 inb8 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb9 swb9 inb9 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb10 swb10 inb10 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb11 swb11 inb11 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb12 swb12 inb12 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb13 swb13 inb13 vdda 0 switch_driver_inv wn=2u wp=6u
+xgateb14 swb14 inb14 vdda 0 switch_driver_inv wn=2u wp=6u
 
 * array with ammeters at its outputs
 xbias iref vbn vbc vdda 0 bias_mirror
@@ -62,16 +94,16 @@ set currents = ( )
 
 * steer one unit at a time to outp
 foreach unit_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  alter vsw$unit_index dc = $high_volts
-  alter vswb$unit_index dc = 0
+  alter vin$unit_index dc = 0
+  alter vinb$unit_index dc = $high_volts
   op
   let unit = -i(vap)
   set currents = ( $currents $&unit )
   if v(vbn) > v(vdda)
     echo "Error: operating point left the supply range"
   end
-  alter vsw$unit_index dc = 0
-  alter vswb$unit_index dc = $high_volts
+  alter vin$unit_index dc = $high_volts
+  alter vinb$unit_index dc = 0
 end
 
 * unit statistics

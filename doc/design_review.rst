@@ -31,17 +31,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The drawn array would be judged by no DRC, LVS or extraction in a configuration of kind models.
      - serious
      - A configuration of kind analog for the array, added with the layout.
-     - Not built yet. The layout and its configuration are on the pending list.
+     - ``signoff run signoff/unit_array.toml`` (kind analog) runs drc, lvs, pex and unit_sigma_drawn on the drawn array, and its layout fault crossed_switch_drains must fail lvs. The converter's benches simulate the extraction.
    * - DR-5
      - A hot rsil at wcs reaches 67 ohm, so outp at code 15 falls toward 0.68 V, at a corner the first plan did not have.
      - moderate
      - Locked corner ss_hot, output low budgeted at 0.65 V.
-     - ``array_match`` prints outp_low_v and tail_v at every corner, held by the project row output_low. ``step`` runs at ss_hot.
+     - ``switch_margin`` prints outp_low_v and tail_v at every corner, held by the project row output_low. ``step`` runs at ss_hot.
    * - DR-6
      - At ss and -40 C a minimum-length switch leaves the tail near 0.34 V and the cascode in triode at full scale.
      - moderate
      - Switch length from a threshold sweep against L, tail budget of 0.36 V with vddd 20 mV low.
-     - ``array_match`` at code 15 with vddd 20 mV low prints the smallest Vds - Vdsat of every source and cascode, project rows source_headroom and cascode_headroom at every corner.
+     - ``switch_margin`` at code 15 prints the smallest Vds - Vdsat of every source, cascode and switch, project rows source_headroom, cascode_headroom and switch_headroom with 20 samples at every corner.
    * - DR-7
      - Half the mirror ratio, or an open iref, passes every locked row, because every dBFS figure is referred to the measured tone.
      - moderate
@@ -62,3 +62,48 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - moderate
      - peak_bin_error and sndr_difference_db are magnitudes.
      - ``tests/test_measure.py`` with errors of each sign.
+   * - R3-1
+     - At ss_hot and code 15 the rsil termination put outp at 0.679 V with the tail at 0.484 V, so the switch had 0.3 mV of margin with vddd 20 mV low and -187 mV with vddd at 1.32 V and vdda at 1.08 V. The tail moved 29 mV with code.
+     - serious
+     - The drivers' output stage and crossing pair run from vdda, so the switch gate's high level follows the output's supply. The termination is rppd. The switch is 40u/0.13u, whose higher threshold keeps the tail low at ff_hot (doc/failures/switch-headroom-split-supplies.md).
+     - ``switch_margin`` bench, code 15 through the real drivers with vddd 20 mV high, rows switch_headroom, switch_headroom_vddd_high (vdda 1.08 V, vddd 1.32 V) and switch_headroom_vdda_high (the reverse), each with 20 samples at the four corners, and output_low. ``make crossings`` shows one case still out of reach, ff devices with wcs passives at 85 C and 1.08 V (signoff/pending, doc/runs.md).
+   * - R3-2
+     - vbc came from one 0.08 um2 diode with 11.5 mV of sigma, and two of 20 samples at ss_hot missed the 30 mV source margin, which was judged on the nominal die only.
+     - serious
+     - The cascode bias diode is 18 fingers of 0.4u/0.2u (1.44 um2) at the unit current density, fed by a 64u/1u PMOS mirror (doc/failures/cascode-bias-mismatch.md).
+     - Rows source_headroom and cascode_headroom on ``switch_margin`` with 20 samples at the four corners.
+   * - R3-3
+     - array_match read device values by schematic path, which the extracted array voids, and unit_sigma sat in the same deck.
+     - serious
+     - The array's top cell labels src0 to src14 and tail0 to tail14. array_match reads only its ammeters, and switch_margin reads the labelled nets and takes each Vdsat from a bench copy of one unit cell at the array's bias, failing the run if the copy's tail differs from the array's by more than 10 mV.
+     - Every converter bench simulates the extracted array (signoff/kernelsteer.toml), and ``signoff run signoff/unit_array.toml`` runs array_match on the extraction alone.
+   * - R3-4
+     - The 4x4 plan gave each unit one place, 12 of 16 on the edge, with no dummy ring and no dummy switches, and code c turned on units 0 to c-1 in geometric order.
+     - moderate
+     - layout/unit_array.py draws each source as four segments in an 8x8 matrix, point-symmetric about its centre, inside a ring of 36 dummies, with dummy cascodes and switches at the row ends and outp and outn twisted once at equal length. The thermometer order alternates between the ends of the ranking by distance from the centre.
+     - ``signoff run signoff/unit_array.toml`` (drc, lvs, unit_sigma_drawn at four corners) and the layout fault crossed_switch_drains. The kit's models have no gradient or well-proximity terms, so no simulation shows the benefit of the plan.
+   * - R3-5
+     - The band in measure/spectrum.py could be changed to bins 1 to 7, 1 to 9, 1 to 12 or 2 to 8 with every test passing.
+     - serious
+     - Tests with one -60 dBFS spur at bins 1 and 8 (counted) and 9 (not counted), in SNDR, SFDR and the largest other spur.
+     - ``tests/test_measure.py``, test_spur_at_band_edge_* and test_spur_above_band_*. Each of the four wrong bands fails at least three tests.
+   * - R3-6
+     - Supply power, tone level and the clock edge finder were computed in untested bench code.
+     - serious
+     - measure.supply_power, measure.tone_gain_db and measure.rising_edge, called by benches/tone.py.
+     - ``tests/test_measure.py`` (power of each supply alone, known gains, a clock whose falling edges give another answer, garbled inputs) and ``tests/test_tone_bench.py`` on a synthetic ideal back end.
+   * - R3-7
+     - supply_spur had no positive control, because the ideal codes alone read about -78 dBFS in bin 4 and v(vddd) was not saved.
+     - serious
+     - supply_tone fits the 25 MHz ripple on vddd over the record and prints the supply-induced part of bin 4, the record less the measured gain times the filtered ideal codes.
+     - Row supply_tone_level (20 mV +-10%) at every corner, figure spur_25mhz_induced_dbfs, tests of measure.sine_amplitude and measure.induced_spur_dbfs.
+   * - R3-8
+     - "128 samples" and full scale were not defined where figures are published.
+     - moderate
+     - A record is 128 filtered samples computed from 160 converter samples (33-tap FIR, DR-3). Full scale is a sine of 2048 input codes, 8 units or 320 mV peak differential, as the modulator's input defines it. A 15-unit DAC swings 7.5 units at most, so against its own largest sine every dBFS figure reads 0.56 dB low.
+     - README.md, Results.
+   * - R3-9
+     - With the 25 MHz tone on vddd, tt read -58.5 dBFS at 6.25 MHz and -58.0 dBFS at 43.75 MHz, and the in-band SNDR fell from 62.2 to 49.0 dB.
+     - serious
+     - The sidebands came from the switch gate's high level, which followed vddd and moved every tail, so the unit currents were amplitude modulated. With the output stage on vdda the tails no longer see vddd.
+     - Row supply_sideband on ``supply_tone`` (largest in-band spur other than 25 MHz, at most -56 dBFS) at every corner. The comparison runs are in doc/runs.md.

@@ -20,18 +20,26 @@ kernelsteer is a 4-bit noise-shaped current-steering transmit DAC for the baseba
 
 The modulator (rtl/efb_modulator.sv, doc/modulator.md) is the block form of the error-feedback loop of "A Time-Interleaved ΔΣ-DAC Architecture Clocked at the Nyquist Rate" (J. Pham and A. Chan Carusone, IEEE Transactions on Circuits and Systems II, 2008), Section IV-B, with the filtered error rounded up as documented in doc/modulator.md. Its code output is a register. The serializer divides clk by 8 from reset with a Johnson counter, and clk_word rises on the first clk edge after rst_n is released. It loads samples 0 to 3 into static latches on the sixth clk edge after clk_word rises and samples 4 to 7 on the seventh, and sends them out through a transmission-gate multiplexer and a flip-flop per bit. A two-level decoder turns b into 15 thermometer lines.
 
-Each switch driver retimes its line with a static flip-flop, as in Section V and Fig. 6 of the same paper. The true path has two inverters and the complement path a transmission gate and an inverter, and a cross-coupled pair holds the crossing high. The driver was sized so that up and down steps reach the output at the same time, because any difference turns the shaped noise into in-band error (doc/failures/driver-delay-asymmetry.md). Each unit cell has an 80u/1.2u source, a 100u/0.2u cascode and a 32u/0.2u switch pair, biased by a wide-swing cascoded mirror from the 100 uA reference. The termination is 50 ohm of rsil per side to vdda.
+Each switch driver retimes its line with a static flip-flop, as in Section V and Fig. 6 of the same paper. The true path has two inverters and the complement path a transmission gate and an inverter, and a cross-coupled pair holds the crossing high. The driver was sized so that up and down steps reach the output at the same time, because any difference turns the shaped noise into in-band error (doc/failures/driver-delay-asymmetry.md). The flip-flop and first stages run from vddd, while the output stage and the cross-coupled pair run from vdda. The switch gate's high level then follows the supply of the termination, so the switch stays saturated with the two supplies apart and ripple on vddd does not reach the unit tails (doc/failures/switch-headroom-split-supplies.md). Each unit cell has an 80u/1.2u source drawn as four segments, a 100u/0.2u cascode and a 40u/0.13u switch pair, biased by a cascoded mirror from the 100 uA reference. The termination is 50 ohm of rppd per side to vdda.
 
 | Block | File | Transistors |
 |---|---|---|
 | serializer | circuit/serializer.spice | 530 |
 | thermometer_decoder | circuit/thermometer_decoder.spice | 94 |
 | switch_driver, 15 instances | circuit/switch_driver.spice | 30 each |
-| unit_array, 15 cells and dummies | circuit/unit_array.spice | 62 |
+| unit_array, 15 cells and dummies | circuit/unit_array.spice, layout/unit_array.py | 151 |
 | bias_mirror | circuit/bias_mirror.spice | 6, with an rppd and two MIM capacitors |
-| termination | circuit/termination.spice | 2 resistors |
+| termination | circuit/termination.spice | 2 rppd resistors |
 
 The output sample is the mean of v(outn) - v(outp) over one clock period from the retiming edge, which rises by 40 mV for each unit. A code c turns on units 0 to c-1 toward outp. Host sample n appears as output sample n + 32, counting clk edges from the release of rst_n.
+
+## Array layout
+
+The unit array is drawn by `layout/unit_array.py` from the kit's PCells, and `make layout` writes `build/layout/unit_array.gds`. The 60 source segments sit in an 8x8 matrix inside a ring of 36 dummy segments, and the four corners of the matrix are dummies too. Each unit takes two cells in the lower half of the matrix and their mirror images through the centre, so every unit is centred on the matrix centre, and far cells are paired with near ones to balance a quadratic gradient as well. The thermometer order alternates between the two ends of that ranking, so a residual error changes sign from code to code instead of building up. The cascodes and switch pairs are placed in two rows above the matrix with a dummy at each end, and outp and outn run as a twisted pair of equal length. The nets src0 to src14 and tail0 to tail14 are labelled in the top cell, because the benches probe them and the extraction renumbers every device.
+
+![Unit array layout](doc/unit_array_layout.png)
+
+You can check the drawn array on its own with `signoff run signoff/unit_array.toml`, which runs DRC, LVS and the mismatch of the extracted array at all four corners. `make extract` extracts it with Magic (capacitance only) through `signoff extract` and merges the fingers of each device with `flow/merge_fingers.py`, which also drops the dummies whose four terminals sit on vss. The converter's benches simulate that netlist. Magic lists every finger as a device of its own, which would make the full-chain runs about a quarter slower and give PSP the gate-end fringe of every finger (doc/runs.md).
 
 ## Results
 
@@ -86,6 +94,7 @@ A whole run takes about half an hour on 8 cores. `make sta-loop` times the modul
 | measure/ | FFT, filtering, alignment and tone figures, as product code |
 | benches/ | ngspice decks, the tone bench and the logic benches |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
-| flow/ | Synthesis and timing scripts of the modulator loop |
+| tests/ | Unit tests and planted faults (tests/faults/); the tests make their own inputs |
+| flow/ | Synthesis and timing scripts of the modulator loop, and the finger merge of the extracted array |
+| layout/ | The drawing script of the unit array |
 | doc/ | The design review table, runs, design failures and plots |
