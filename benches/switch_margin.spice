@@ -42,7 +42,7 @@ xterm outp outn vdda 0 termination
 
 * Extracted devices are renumbered, so Vdsat comes from one bench copy of a unit cell
 * at the array's bias and output level, and the array gives only its labelled nets.
-* The copy must keep the unit cell's sizes; a tail that differs from the array's fails the run.
+* The copy must keep the unit cell's sizes, and a tail that differs from the array's fails the run.
 erepd repd 0 outp 0 1
 erepg repg 0 sw0 0 1
 xrs rsrc vbn 0 0 sg13_lv_nmos w=80u l=1.2u ng=8

@@ -43,28 +43,40 @@ You can check the drawn array on its own with `signoff run signoff/unit_array.to
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make test` through `.ci/run` on a clean clone (SIGNOFF OPEN, 2026-12-22, 26 minutes on 8 cores). The analog figures are from the schematic (kit devices, estimated wire loads, no extracted layout), and the logic figures from the RTL. Rows that are not met or not built yet (the model rows, the flow rows and the layout) are in signoff/pending.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN for kernelsteer and SIGNOFF PASS for unit_array, 2026-12-23, 30 minutes on 8 cores). In every transistor row the unit array is its extraction (Magic, capacitance only, fingers merged by `make extract`) and every other block is its schematic, with kit devices and estimated wire loads. The logic figures come from the RTL. A row that gives one figure a corner was run on the nominal die. A row with samples gives the worst of 20 mismatch samples, or their mean where it says so. Rows that are not met or not built yet are in signoff/pending.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
+A tone record is 128 samples of the low-pass filtered output, computed from 160 converter samples, because the 33-tap filter needs 16 guard samples on each side. Full scale is a sine of 2048 input codes, which is 8 units or 320 mV peak differential at 400 uA and 50 ohm, as the modulator's input defines it. The 15 units swing at most 7.5 units about mid-scale, so against the converter's own largest sine every dBFS figure here would read 0.56 dB higher. Spurs are referred to the measured tone and its known -6 dBFS level.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist, bench |
 |---|---|---|---|---|---|---|
-| Unit current sigma, mean of 20 samples (%) | <= 0.8 | 0.389 | 0.464 | 0.330 | 0.341 | schematic, array_match |
-| Unit current (uA) | 380 to 420 | 402.2 | 399.2 | 400.4 | 406.1 | schematic, array_match |
-| Source Vds - Vdsat at code 15, vddd 20 mV low (mV) | >= 30 | 70.0 | 74.7 | 46.0 | 69.3 | schematic, array_match |
-| Cascode Vds - Vdsat at code 15, vddd 20 mV low (mV) | >= 30 | 223.8 | 99.1 | 49.8 | 347.7 | schematic, array_match |
-| outp at code 15 (V) | >= 0.65 | 0.899 | 0.811 | 0.679 | 1.009 | schematic, array_match |
-| Settling to 1/2 LSB, step 0 to 8 (ns) | <= 0.9 | 0.449 | 0.628 | 0.703 | 0.363 | schematic, step |
-| Toggling unit error (mV) | <= 0.5 | 0.172 | 0.136 | 0.213 | 0.179 | schematic, unit_toggle |
+| Unit current sigma, mean of 20 samples (%) | <= 0.8 | 0.407 | 0.482 | 0.346 | 0.358 | extracted array, array_match |
+| Unit current sigma of the array alone, mean of 20 samples (%) | <= 0.8 | 0.389 | 0.472 | 0.323 | 0.331 | extracted array (every finger a device), array_match in signoff/unit_array.toml |
+| Unit current (uA) | 380 to 420 | 402.0 | 398.8 | 400.1 | 406.3 | extracted array, array_match |
+| Source Vds - Vdsat at code 15, worst of 20 samples (mV) | >= 30 | 66.7 | 74.9 | 40.4 | 63.2 | extracted array, switch_margin |
+| Cascode Vds - Vdsat at code 15, worst of 20 samples (mV) | >= 30 | 197.6 | 61.4 | 37.5 | 336.4 | extracted array, switch_margin |
+| Switch Vds - Vdsat at code 15, vddd 20 mV high, worst of 20 samples (mV) | >= 30 | 106.2 | 168.3 | 83.8 | 45.9 | extracted array, switch_margin |
+| The same with vdda 1.08 V and vddd 1.34 V (mV) | >= 30 | 97.7 | 168.3 | 83.8 | **29.0**, pending | extracted array, switch_margin |
+| The same with vdda 1.32 V and vddd 1.10 V (mV) | >= 30 | 114.6 | 184.4 | 100.3 | 45.9 | extracted array, switch_margin |
+| outp at code 15 (V) | >= 0.65 | 0.899 | 0.755 | 0.752 | 1.042 | extracted array, switch_margin |
+| Settling to 1/2 LSB, step 0 to 8 (ns) | <= 0.9 | 0.449 | 0.637 | 0.628 | 0.347 | extracted array, step |
+| Toggling unit error (mV) | <= 0.5 | 0.193 | 0.138 | 0.168 | 0.190 | extracted array, unit_toggle |
+| Toggling unit error, mean of 20 samples (mV) | <= 0.5 | 0.191 | 0.184 | | | extracted array, unit_toggle |
 | Serializer and decoder pattern errors | 0 | 0 | 0 | 0 | 0 | schematic, digital |
 | Clock edge to thermometer lines settled (ns) | <= 0.8 | 0.485 | 0.762 | 0.766 | 0.353 | schematic, digital |
-| Tone peak bin error (bins) | 0 | 0 | 0 | 0 | 0 | schematic, tone |
-| Tone level against -6 dBFS (dB) | -3 to 3 | -0.02 | -1.00 | 2.47 | 0.26 | schematic, tone |
-| In-band SNDR, 128 filtered samples (dB) | none | 62.2 | 65.2 | 62.8 | 60.3 | schematic, tone |
-| 25 MHz supply spur (dBFS) | <= -50 | -80.2 | -82.0 | -79.0 | -77.6 | schematic, supply_tone |
-| Supply power, modulator excluded (mW) | <= 20 | 8.01 | | | | schematic, tone |
+| Tone peak bin error (bins) | 0 | 0 | 0 | 0 | 0 | extracted array, tone |
+| Tone level against -6 dBFS (dB) | -3 to 3 | -0.02 | 0.64 | 0.71 | -0.71 | extracted array, tone |
+| In-band SNDR (dB) | none | 61.95 | 66.69 | 65.90 | 60.30 | extracted array, tone |
+| Largest in-band spur besides the tone and 25 MHz (dBFS) | none | -72.1 | -77.5 | -77.1 | -70.5 | extracted array, tone |
+| 25 MHz supply spur (dBFS) | <= -50 | -82.4 | -88.7 | -82.3 | -79.4 | extracted array, supply_tone |
+| Supply-induced part of the 25 MHz bin (dBFS) | none | -79.4 | -75.9 | -74.1 | -79.4 | extracted array, supply_tone |
+| Measured ripple on vddd, 25 MHz peak (mV) | 18 to 22 | 20.0 | 20.0 | 20.0 | 20.0 | extracted array, supply_tone |
+| Largest in-band spur besides 25 MHz under the supply tone (dBFS) | <= -56 | -72.5 | -65.5 | -67.1 | -70.6 | extracted array, supply_tone |
+| In-band SNDR under the supply tone (dB) | none | 61.68 | 56.15 | 57.51 | 60.99 | extracted array, supply_tone |
+| Supply power, modulator excluded (mW) | <= 20 | 8.95 | | | | extracted array, tone |
 | RTL against the serial reference (mismatches, 4096 random samples) | 0 | 0 | | | | RTL, rtl |
 | Modulator outputs unknown after reset (bits) | 0 | 0 | | | | RTL, reset |
 
-The planted faults half_mirror_ratio, iref_open and driver_skew were each caught in that run. The ideal codes of the same tone give 66.4 dB of in-band SNDR. The spectrum of the tt run is below.
+The drawn array passed DRC and LVS (151 devices, 35 ports) in the same run, with 1359 fF of extracted wiring capacitance on 21,788 um2. The planted faults half_mirror_ratio, iref_open, driver_skew and crossed_switch_drains were each caught. The ideal codes of the same tone give 66.4 dB of in-band SNDR. The crossings of the supply, temperature and passive ranges are in doc/runs.md, with the one case that still misses. The spectrum of its tone run at tt is below.
 
 ![Tone spectrum at tt](doc/tone_spectrum_tt.png)
 
@@ -82,7 +94,7 @@ To run the tests, which build the modulator from source, run the unit tests and 
 
     make test
 
-A whole run takes about half an hour on 8 cores. `make sta-loop` times the modulator loop on the slow Liberty corner, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
+A whole run takes about half an hour on 8 cores. `make crossings` runs the short benches at the crossings of the ranges, outside CI, and `make layout` and `make extract` draw and extract the unit array. `make sta-loop` times the modulator loop on the slow Liberty corner, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
 
 ## Layout of the repository
 
