@@ -130,3 +130,5 @@ The eight full-chain runs started first and held most of the cores for 12 to 16 
 | supply_tone, wall minutes inside the run | 15.8 | 13.5 | 12.5 | 16.4 |
 
 tone and supply_tone carry `minutes = 70`. The longest wall time here was 16.4 minutes, so the margin is 4.3 times. A whole run of the landed project on another machine of the same kind took 45 minutes for each of these runs, before the trapezoidal integration cut their CPU time by a quarter, and 70 minutes is 1.5 times that. Every other bench runs under signoff's default limit.
+
+The CPU time of the whole run adds up to about 190 minutes: 115 in the eight full-chain runs, about 20 in each of switch_margin over its 252 runs, digital over its four corners and array_match in signoff/unit_array.toml over its 84 runs on Magic's unmerged netlist, and the rest in the short benches and the faults. On a machine with two cores the same run would take about an hour and a half.
