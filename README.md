@@ -39,7 +39,7 @@ The unit array is drawn by `layout/unit_array.py` from the kit's PCells, and `ma
 
 ![Unit array layout](doc/unit_array_layout.png)
 
-You can check the drawn array on its own with `signoff run signoff/unit_array.toml`, which runs DRC, LVS and the mismatch of the extracted array at all four corners. `make extract` extracts it with Magic (capacitance only) through `signoff extract` and merges the fingers of each device with `flow/merge_fingers.py`, which also drops the dummies whose four terminals sit on vss. The converter's benches simulate that netlist. Magic lists every finger as a device of its own, which would make the full-chain runs about a quarter slower and give PSP the gate-end fringe of every finger (doc/runs.md).
+You can check the drawn array on its own with `signoff run signoff/unit_array.toml`, which runs DRC, LVS and the mismatch of the extracted array at all four corners. `make extract` extracts it with Magic (capacitance only) through `signoff extract` and merges the fingers of each device with `flow/merge_fingers.py`, which also drops the dummies whose four terminals sit on vss. The converter's benches simulate that netlist. Magic lists every finger as a device of its own, and with that netlist a full-chain run took 30% more CPU time (doc/runs.md). The merged devices carry the ng that the PCells draw.
 
 ## Results
 
@@ -84,7 +84,7 @@ The drawn array passed DRC and LVS (151 devices, 35 ports) in the same run, with
 
 The project needs the `signoff` command, which judges every bench against the locked limits of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The tools are expected on the PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenSTA (`sta`) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT`. The two commands below install the Python packages they need (pytest, NumPy, Matplotlib) from PyPI.
+The tools are expected on the PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenSTA (`sta`), KLayout, Magic, Netgen and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT`. The two commands below install the Python packages they need (pytest, NumPy, Matplotlib) from PyPI.
 
 To run the main job, the 18.75 MHz -6 dBFS tone through the modulator and every analog block as transistors at the typical corner, with its spectrum plot in doc/tone_spectrum_tt.png:
 
