@@ -47,7 +47,7 @@ Each tone deck below was run once at tt by hand from the deck that the bench wri
 | extracted, every finger a device | gear, reltol 2e-4 | 27.6 | 60.91 | -70.9 |
 | extracted, fingers merged | trap, reltol 2e-4 | 15.2 | 61.95 | -72.1 |
 
-The step size is set by the circuit's own edges and the source breakpoints, so neither the maximum step nor trtol moved the run. Against gear at reltol 1e-4, trapezoidal integration at 2e-4 read the SNDR 0.09 dB high and gear at 2e-4 read it 0.04 dB low, and trapezoidal integration took a quarter less time than gear at the same tolerance, so the bench uses it. The netlist with every finger a device took 30% more time and read the SNDR 0.6 dB lower than the schematic, with gear against trapezoidal integration in the merged run. The cause of that difference was not isolated. The merged netlist gives each device the ng that the PCell draws, as the schematic does.
+The step size is set by the circuit's own edges and the source breakpoints, so neither the maximum step nor trtol moved the run. Against gear at reltol 1e-4, trapezoidal integration at 2e-4 read the SNDR 0.09 dB high and gear at 2e-4 read it 0.04 dB low, and trapezoidal integration took a quarter less time than gear at the same tolerance, so the bench uses it. The netlist with every finger a device took 30% more time than the schematic at the same options and read the SNDR 0.6 dB lower. The cause of that difference was not isolated, and the merged netlist was run only with trapezoidal integration. The merged netlist gives each device the ng that the PCell draws, as the schematic does.
 
 An earlier comparison on the first array sizes set reltol at 2e-4: against 1e-4 it read the SNDR 0.2 dB low, and 1e-3 read it 1.3 dB low.
 
