@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ss_hot and code 15 the rsil termination put outp at 0.679 V with the tail at 0.484 V, so the switch had 0.3 mV of margin with vddd 20 mV low and -187 mV with vddd at 1.32 V and vdda at 1.08 V. The tail moved 29 mV with code.
      - serious
      - The drivers' output stage and crossing pair run from vdda, so the switch gate's high level follows the output's supply. The termination is rppd. The switch is 40u/0.13u, whose higher threshold keeps the tail low at ff_hot (doc/failures/switch-headroom-split-supplies.md).
-     - ``switch_margin`` bench, code 15 through the real drivers with vddd 20 mV high, rows switch_headroom, switch_headroom_vddd_high (vdda 1.08 V, vddd 1.32 V) and switch_headroom_vdda_high (the reverse), each with 20 samples at the four corners, and output_low. switch_headroom_vddd_high misses by 1 mV at ff_hot (29.0 and 29.6 mV in two samples of 20), and ``make crossings`` shows ff devices with wcs passives at 85 C out of reach (-12.1 mV at 1.08 V). Both are in signoff/pending with their figures, and doc/runs.md gives the three designs tried and the sweep. A gate rail that tracks the switch threshold is the remaining fix.
+     - ``switch_margin`` bench, code 15 through the real drivers with vddd 20 mV high, rows switch_headroom, switch_headroom_vddd_high (vdda 1.08 V, vddd 1.32 V) and switch_headroom_vdda_high (the reverse), each with 20 samples at the four corners, and output_low. switch_headroom_vddd_high misses by 1 mV at ff_hot (29.0 and 29.6 mV in two samples of 20), and ``make crossings`` shows ff devices with wcs passives at 85 C out of reach (-12.1 mV at 1.08 V). Both are in signoff/pending with their figures, and doc/runs.md gives the three designs tried and the sweep. A gate rail that tracks the switch threshold is the remaining fix. The tail still moves 20 to 23 mV from code 1 to code 15 through the switch's output resistance (one-off run in doc/runs.md), and no row holds it.
    * - R3-2
      - vbc came from one 0.08 um2 diode with 11.5 mV of sigma, and two of 20 samples at ss_hot missed the 30 mV source margin, which was judged on the nominal die only.
      - serious
@@ -106,4 +106,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With the 25 MHz tone on vddd, tt read -58.5 dBFS at 6.25 MHz and -58.0 dBFS at 43.75 MHz, and the in-band SNDR fell from 62.2 to 49.0 dB.
      - serious
      - The sidebands came from the switch gate's high level, which followed vddd and moved every tail, so the unit currents were amplitude modulated. With the output stage on vdda the tails no longer see vddd.
-     - Row supply_sideband on ``supply_tone`` (largest in-band spur other than 25 MHz, at most -56 dBFS) at every corner. The comparison runs are in doc/runs.md.
+     - Row supply_sideband on ``supply_tone`` (largest in-band spur other than 25 MHz, at most -56 dBFS) at every corner. In the whole sign-off run it read -72.5 dBFS at tt and -65.5 dBFS at ss_cold, where the delay of the flip-flop on vddd still leaves sidebands 59.5 dB below the tone. The comparison runs, with the output stage moved back to vddd in the same circuit, are in doc/runs.md.
