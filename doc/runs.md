@@ -66,7 +66,7 @@ The loop misses 10 ns by 5.8 ns. Plain `synth` merged the side sums into one add
 
 ## Crossings of the ranges
 
-`make crossings` runs array_match, step, unit_toggle, digital and switch_margin once at each case below, with nominal devices (`--samples 0`). The passives-against-transistors corners ss_bcs_cold and ff_wcs_hot are defined in benches/crossings.toml, which CI does not run. switch_margin puts vddd 20 mV above the value given. Every figure is on the extracted array, and the run took about 35 minutes with four cases at a time.
+`make crossings` runs array_match, step, unit_toggle, digital and switch_margin once at each case below, with nominal devices (`--samples 0`). The passives-against-transistors corners ss_bcs_cold and ff_wcs_hot are defined in benches/crossings.toml, which CI does not run. switch_margin puts vddd 20 mV above the value given. Every figure is on the extracted array. The last `make crossings`, at the commit that followed the whole sign-off run below, took 16.5 minutes with four cases at a time and gave the figures in the table.
 
 | Case | Unit current (uA) | Source margin (mV) | Cascode margin (mV) | Switch margin (mV) | outp at code 15 (V) | Settling (ns) | Toggle error (mV) | Pattern errors | Decode (ns) |
 |---|---|---|---|---|---|---|---|---|---|
