@@ -118,7 +118,7 @@ The tail of a unit still moves with code, because the short switch has a low out
 
 ## Whole sign-off run
 
-`.ci/run` was run once on a clean clone of this repository, with a copy of the shared folder beside it and an empty HOME, on this 8-core machine, at commit b84724b. It installed the Python packages, ran the 83 unit tests, built the tone host, drew and extracted the array and ran `signoff run` on both configurations. It took 29.6 minutes from start to end (00:43:56 to 01:13:32) and exited 0. signoff/kernelsteer.toml ended SIGNOFF OPEN, with the spec check at 1625 s and the three faults caught in 32 s. Every row that failed is on signoff/pending: sfdr and model_agreement (no model yet), the five flow rows, and switch_headroom_vddd_high (29.0 mV). signoff/unit_array.toml ended SIGNOFF PASS in under 2 minutes, with its spec check at 93 s and its fault caught in 5 s. README.md lists the figures by corner. The commits after it change documents and one comment in benches/switch_margin.spice, and CI was not run again on them.
+`.ci/run` was run once on a clean clone of this repository, with a copy of the shared folder beside it and an empty HOME, on this 8-core machine, at commit b84724b. It installed the Python packages, ran the 83 unit tests, built the tone host, drew and extracted the array and ran `signoff run` on both configurations. It took 29.6 minutes from start to end (00:43:56 to 01:13:32) and exited 0. signoff/kernelsteer.toml ended SIGNOFF OPEN, with the spec check at 1625 s and the three faults caught in 32 s. Every row that failed is on signoff/pending: sfdr and model_agreement (no model yet), the five flow rows, and switch_headroom_vddd_high (29.0 mV). signoff/unit_array.toml ended SIGNOFF PASS in under 2 minutes, with its spec check at 93 s and its fault caught in 5 s. README.md lists the figures by corner. The commits after it changed documents, the wording of signoff/pending and one comment in benches/switch_margin.spice. `.ci/run` was then run again the same way at commit 6ea98d2, where it took 26.8 minutes (01:44:08 to 02:10:54) and exited 0, with the spec check at 1455 s, the same rows open and every fault caught. The commit after that adds only doc/failures/switch-margin-fast-low-vdda.md.
 
 The eight full-chain runs started first and held most of the cores for 12 to 16 minutes, while the short benches filled the cores that came free. The digital bench started as the last full-chain runs ended, and its run at ss_cold, about ten minutes long, set the end of the spec check. So the time goes to the eight full-chain runs and then to the digital bench.
 
