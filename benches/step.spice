@@ -68,6 +68,9 @@ meas tran residue max error from=14n to=14.8n
 let settle_ns = (tsettle - tclkedge) * 1e9
 meas tran tail_dip min v(xarr.tail0) from=10n to=12.5n
 
+* keep the step for the datasheet plot
+wrdata step.txt diff v(clk)
+
 echo "step_mv = $&step_mv"
 echo "settle_ns = $&settle_ns"
 echo "residue_v = $&residue"

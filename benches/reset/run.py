@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Modulator reset test in Icarus"""
 
+import argparse
 import os
 import re
 import resource
@@ -8,15 +9,20 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-BUILD = os.path.join(ROOT, "build", "reset")
+SOURCES = [os.path.join(ROOT, "rtl", "efb_modulator.sv")]
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rtl", nargs="+", default=SOURCES, help="modulator sources")
+    parser.add_argument("--build", default=os.path.join(ROOT, "build", "reset"), help="build folder")
+    args = parser.parse_args()
+    BUILD = os.path.abspath(args.build)
     os.makedirs(BUILD, exist_ok=True)
     sim = os.path.join(BUILD, "tb_reset.vvp")
     cmd = ["iverilog", "-g2012", "-o", sim, "-s", "tb_reset",
            os.path.join(ROOT, "benches", "reset", "tb_reset.sv"),
-           os.path.join(ROOT, "rtl", "efb_modulator.sv")]
+           *[os.path.abspath(f) for f in args.rtl]]
     print("reset-bench: building:", " ".join(cmd), flush=True)
     r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if r.stdout.strip():

@@ -7,14 +7,15 @@ import subprocess
 import sys
 import time
 
+import argparse
+
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import reference as ref  # noqa: E402
 
-BUILD = os.path.join(ROOT, "build", "rtl")
-OBJ = os.path.join(BUILD, "obj")
+SOURCES = [os.path.join(ROOT, "rtl", "efb_modulator.sv")]
 SEED = 20240611
 RANDOM_SAMPLES = 4096
 
@@ -56,6 +57,12 @@ def segments():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rtl", nargs="+", default=SOURCES, help="modulator sources")
+    parser.add_argument("--build", default=os.path.join(ROOT, "build", "rtl"), help="build folder")
+    args = parser.parse_args()
+    BUILD = os.path.abspath(args.build)
+    OBJ = os.path.join(BUILD, "obj")
     t0 = time.time()
     os.makedirs(BUILD, exist_ok=True)
     segs = segments()
@@ -109,7 +116,7 @@ def main():
     # build
     cmd = ["verilator", "--cc", "--exe", "--build", "-O2", "-j", "4",
            "-Wall", "--Mdir", OBJ, "--top-module", "efb_modulator", "-o", "tb_efb",
-           os.path.join(ROOT, "rtl", "efb_modulator.sv"),
+           *[os.path.abspath(f) for f in args.rtl],
            os.path.join(ROOT, "benches", "rtl", "tb_efb.cpp")]
     print("rtl-bench: building:", " ".join(cmd), flush=True)
     r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
