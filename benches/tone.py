@@ -26,11 +26,14 @@ from measure import (
     rising_edge,
     samples_from_waveform,
     sine_amplitude,
+    sndr_difference,
     spur_dbfs,
     supply_power,
     tone_figures,
     tone_gain_db,
 )
+from model.blocks import BlockError, block_parameters
+from model.dac_model import output_samples
 from model.reference import modulate
 
 PERIOD = 1.25e-9
@@ -218,6 +221,17 @@ def measure_run(wave, vdd, vddd, supply_tone):
     return figures, record, ideal
 
 
+def model_figures(parameters, sndr_db):
+    """Model SNDR of the same record, from the reference codes that the samples were aligned to."""
+    codes = modulate(host_samples())[:SAMPLES_NEEDED - EXPECTED_LAG]
+    record = filtered_record(output_samples(codes, parameters), GUARD)
+    sndr_model_db = tone_figures(record, TONE_BIN, TONE_DBFS)["sndr_db"]
+    return {
+        "sndr_model_db": sndr_model_db,
+        "sndr_difference_db": sndr_difference(sndr_model_db, sndr_db),
+    }
+
+
 FORMATS = {
     "peak_bin_error": "d",
     "power_mw": ".4f",
@@ -241,6 +255,10 @@ def main():
     figures, record, ideal = measure_run(wave, vdd, vddd, args.supply_tone)
     write_spectra(folder / "spectrum.csv", record, ideal)
 
+    # run the block decks and the model on the same codes
+    if not args.supply_tone:
+        figures.update(model_figures(block_parameters(folder), figures["sndr_db"]))
+
     # print the figures
     for name, value in figures.items():
         print(f"{name} = {value:{FORMATS.get(name, '.3f')}}")
@@ -251,3 +269,5 @@ if __name__ == "__main__":
         main()
     except MeasureError as error:
         sys.exit(f"tone: measurement failed: {error}")
+    except BlockError as error:
+        sys.exit(f"tone: model block run failed: {error}")

@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import tone  # noqa: E402
 from benches.tone_words import host_samples  # noqa: E402
+from model.blocks import BlockError  # noqa: E402
+from model.dac_model import ideal_parameters  # noqa: E402
 from model.reference import modulate  # noqa: E402
 
 VDD = 1.2
@@ -25,6 +27,7 @@ IDLE_CODE = 7
 
 COMMON = ["peak_bin_error", "sndr_db", "tone_gain_db", "power_mw", "spur_other_dbfs"]
 SUPPLY = ["spur_25mhz_dbfs", "spur_25mhz_induced_dbfs", "supply_tone_mv"]
+MODEL = ["sndr_model_db", "sndr_difference_db"]
 
 
 def synthetic_wave(supply_tone):
@@ -128,6 +131,7 @@ def test_main_prints_the_figure_names(monkeypatch, capsys, tmp_path, supply_tone
     library.touch()
     monkeypatch.setattr(tone, "HOST_LIBRARY", library)
     monkeypatch.setattr(tone, "simulate", lambda folder, stop, supply: synthetic_wave(supply))
+    monkeypatch.setattr(tone, "block_parameters", lambda folder: ideal_parameters())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
@@ -136,5 +140,58 @@ def test_main_prints_the_figure_names(monkeypatch, capsys, tmp_path, supply_tone
 
     # Check the printed names and the spectrum file
     printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line]
-    assert printed == COMMON + (SUPPLY if supply_tone else [])
+    assert printed == COMMON + (SUPPLY if supply_tone else MODEL)
     assert (tmp_path / "spectrum.csv").read_text().count("\n") == tone.RECORD // 2 + 1
+
+
+# Model step
+
+def test_ideal_model_agrees_with_an_ideal_back_end():
+    figures, _, _ = tone.measure_run(synthetic_wave(False), VDD, VDDD, False)
+    model = tone.model_figures(ideal_parameters(), figures["sndr_db"])
+    print("tone: " + ", ".join(f"{name} {value:.3f}" for name, value in model.items()))
+    assert list(model) == MODEL
+    assert model["sndr_model_db"] == pytest.approx(66.4, abs=1.0)
+    assert model["sndr_difference_db"] < 0.01
+
+
+@pytest.mark.parametrize("asymmetry", [0.2e-3, -0.2e-3])
+def test_model_difference_is_a_magnitude(asymmetry):
+    parameters = ideal_parameters()
+    parameters.transition_errors[:, :, 0b001] = -10e-3 + asymmetry
+    parameters.transition_errors[:, :, 0b110] = 10e-3
+    figures, _, _ = tone.measure_run(synthetic_wave(False), VDD, VDDD, False)
+    model = tone.model_figures(parameters, figures["sndr_db"])
+    assert model["sndr_model_db"] < figures["sndr_db"] - 2
+    assert model["sndr_difference_db"] == pytest.approx(figures["sndr_db"] - model["sndr_model_db"])
+
+
+def test_model_samples_line_up_with_the_transistor_record(monkeypatch):
+    # 400 uA into 50 ohm is the synthetic back end's 40 mV a unit about -0.3 V
+    figures, record, _ = tone.measure_run(synthetic_wave(False), VDD, VDDD, False)
+    captured = {}
+    original = tone.filtered_record
+
+    def keep(stream, start):
+        captured["record"] = original(stream, start)
+        return captured["record"]
+    monkeypatch.setattr(tone, "filtered_record", keep)
+    tone.model_figures(ideal_parameters(), figures["sndr_db"])
+    assert np.allclose(captured["record"], record, atol=1e-3)
+
+
+def test_main_fails_when_a_block_run_fails(monkeypatch, tmp_path):
+    library = tmp_path / "tone_host.so"
+    library.touch()
+    monkeypatch.setattr(tone, "HOST_LIBRARY", library)
+    monkeypatch.setattr(tone, "simulate", lambda folder, stop, supply: synthetic_wave(supply))
+
+    def failing(folder):
+        raise BlockError("array run lacks unit 3")
+    monkeypatch.setattr(tone, "block_parameters", failing)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    monkeypatch.setattr(sys, "argv", ["tone.py"])
+    with pytest.raises(BlockError, match="unit 3"):
+        tone.main()
