@@ -10,7 +10,7 @@ WORDS_SVH := build/cosim/tone_words.svh
 
 PIP_PACKAGES := pytest numpy matplotlib
 
-.PHONY: all setup cosim rtl-bench reset-bench sta-loop unit-tests signoff tone crossings test clean
+.PHONY: all setup cosim rtl-bench reset-bench sta-loop flow unit-tests signoff tone crossings test clean
 
 all: cosim
 
@@ -43,6 +43,10 @@ sta-loop:
 	ln -sf $(SLOW_LIB) build/sta/slow.lib
 	TMPDIR=/tmp yosys -q -l build/sta/yosys.log flow/sta_loop.ys
 	sta -no_splash -exit flow/sta_loop.tcl | tee build/sta/sta.log
+
+# Modulator through the stock OpenROAD flow into build/flow
+flow:
+	flow/orfs/run.sh
 
 unit-tests: setup
 	$(PYTHON) -m pytest -q tests

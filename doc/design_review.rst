@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Eight 4-operand 8-bit adds in series need 12.5 to 16.7 ns at slow_1p08V_125C against the 10 ns word clock.
      - serious
      - Block form of the loop, e(k) = T(k) - f(k-1), with the input clamp and codes formed one clock later.
-     - ``make sta-loop`` measures the loop in OpenSTA. It still misses 10 ns (see doc/runs.md), so the flow rows stay pending.
+     - ``make sta-loop`` measures the loop in OpenSTA before placement, and the ``flow`` bench after routing at each Liberty corner (rows route_violations, setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast). Three recorded loop designs brought the slow-corner loop slack from -5.83 to -1.87 ns before placement and -2.64 ns routed (doc/runs.md), so setup_slack_slow stays in signoff/pending. The planted fault code_shift_logical must fail rtl_bit_exact.
    * - DR-2
      - Rounding to nearest and an error range of (-128, 128] disagree with the 8-bit chain from the first code after reset.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A bare 128-point FFT lets out-of-band noise into the band and one sample of misalignment moves SNDR by more than 2 dB.
      - serious
      - Fixed latency from reset, alignment by cross-correlation that fails on an unexpected lag, 33-tap FIR over 16 guard samples each side.
-     - ``tests/test_measure.py`` (bin 4 of ideal codes at every start, injected -55 dBFS tone, -50 dBc error at bin 6, one-sample offset), and the lag check inside the tone and supply_tone benches at every corner.
+     - ``tests/test_measure.py`` (bin 4 of ideal codes at every start, injected -55 dBFS tone, -50 dBc error at bin 6, one-sample offset), and the lag check inside the tone and supply_tone benches at every corner. The model's samples go through the same filter in the tone bench (row model_agreement), and its long records use a Blackman-Harris window (``tests/test_linearity.py``).
    * - DR-4
      - The drawn array would be judged by no DRC, LVS or extraction in a configuration of kind models.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With no agreed load edge, a late modulator output mixes old and new bits in every word while every tone row passes in d_cosim.
      - serious
      - The code is a register, and the serializer loads it on fixed clk edges, samples 0 to 3 on the 6th and samples 4 to 7 on the 7th after clk_word rises.
-     - ``digital`` bench with a late code change (rows serializer_patterns and decode_delay). The flow's output delays from that edge wait for the flow and stay pending as code_load_timing.
+     - ``digital`` bench with a late code change (rows serializer_patterns and decode_delay). The flow's output delays are derived from the measured load edges in doc/modulator.md and held by the flow rows.
    * - R2-2
      - Signed error figures would pass the tone-bin and agreement rows with errors of the wrong sign.
      - moderate

@@ -1,4 +1,4 @@
-"""Picture of the drawn unit array"""
+"""Picture of a layout, the drawn unit array by default"""
 
 import argparse
 import os

@@ -1,0 +1,9 @@
+# Timing repair on the built tree
+set ::clock_tree_built 1
+source $::env(PROJECT_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+
+# Legalize the repaired cells
+detailed_placement
+check_placement -verbose

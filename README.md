@@ -18,7 +18,7 @@ kernelsteer is a 4-bit noise-shaped current-steering transmit DAC for the baseba
 
 ## Design
 
-The modulator (rtl/efb_modulator.sv, doc/modulator.md) is the block form of the error-feedback loop of "A Time-Interleaved ΔΣ-DAC Architecture Clocked at the Nyquist Rate" (J. Pham and A. Chan Carusone, IEEE Transactions on Circuits and Systems II, 2008), Section IV-B, with the filtered error rounded up as documented in doc/modulator.md. Its code output is a register. The serializer divides clk by 8 from reset with a Johnson counter, and clk_word rises on the first clk edge after rst_n is released. It loads samples 0 to 3 into static latches on the sixth clk edge after clk_word rises and samples 4 to 7 on the seventh, and sends them out through a transmission-gate multiplexer and a flip-flop per bit. A two-level decoder turns b into 15 thermometer lines.
+The modulator (rtl/efb_modulator.sv, doc/modulator.md) is the block form of the error-feedback loop of "A Time-Interleaved ΔΣ-DAC Architecture Clocked at the Nyquist Rate" (J. Pham and A. Chan Carusone, IEEE Transactions on Circuits and Systems II, 2008), Section IV-B, with the filtered error rounded up as documented in doc/modulator.md. Inside a word each error is summed carry-save, and the previous sample's top five bits pick those of the next among precomputed candidates, so the eight quantizations on the loop cost a borrow and a two-level pick each. Its code output is a register. The serializer divides clk by 8 from reset with a Johnson counter, and clk_word rises on the first clk edge after rst_n is released. It loads samples 0 to 3 into static latches on the sixth clk edge after clk_word rises and samples 4 to 7 on the seventh, and sends them out through a transmission-gate multiplexer and a flip-flop per bit. A two-level decoder turns b into 15 thermometer lines.
 
 Each switch driver retimes its line with a static flip-flop, as in Section V and Fig. 6 of the same paper. The true path has two inverters and the complement path a transmission gate and an inverter, and a cross-coupled pair holds the crossing high. The driver was sized so that up and down steps reach the output at the same time, because any difference turns the shaped noise into in-band error (doc/failures/driver-delay-asymmetry.md). The flip-flop and first stages run from vddd, while the output stage and the cross-coupled pair run from vdda. The switch gate's high level then follows the supply of the termination, so the switch stays saturated with the two supplies apart and ripple on vddd does not reach the unit tails (doc/failures/switch-headroom-split-supplies.md). Each unit cell has an 80u/1.2u source drawn as four segments, a 100u/0.2u cascode and a 40u/0.13u switch pair, biased by a cascoded mirror from the 100 uA reference. The termination is 50 ohm of rppd per side to vdda.
 
@@ -40,6 +40,10 @@ The unit array is drawn by `layout/unit_array.py` from the kit's PCells, and `ma
 ![Unit array layout](doc/unit_array_layout.png)
 
 You can check the drawn array on its own with `signoff run signoff/unit_array.toml`, which runs DRC, LVS and the mismatch of the extracted array at all four corners. `make extract` extracts it with Magic (capacitance only) through `signoff extract` and merges the fingers of each device with `flow/merge_fingers.py`, which also drops the dummies whose four terminals sit on vss. The converter's benches simulate that netlist. Magic lists every finger as a device of its own, and with that netlist a full-chain run took 30% more CPU time (doc/runs.md). The merged devices carry the ng that the PCells draw.
+
+## Model
+
+model/dac_model.py is the behavioural model that carries the long records: SFDR over the band, the multitone power ratio and the mismatch samples. A sample of its output is the static level of the code plus the transition errors of the units that switched. The static level comes from the 15 unit currents and a unit output conductance that compresses each side's drop with the number of units on it. A unit's transition error depends on its last three states, on the code around it and on how many units switched with it. Every parameter comes from two short block runs at the same corner and mismatch sample (model/blocks.py, benches/model/), an operating-point run of the array and a 69 ns transient of toggling units through their own drivers, and the codes come from the bit-exact reference, so the quantization noise is exact. The model bench prints sfdr_min_db and mtpr_db, and the tone bench runs the same block runs and the model on its own record and prints the model's SNDR beside the transistors'. doc/datasheet.md gives the figures and curves of the converter as a user guide.
 
 ## Results
 
@@ -75,6 +79,13 @@ A tone record is 128 samples of the low-pass filtered output, computed from 160 
 | Supply power, modulator excluded (mW) | <= 20 | 8.95 | | | | extracted array, tone |
 | RTL against the serial reference (mismatches, 4096 random samples) | 0 | 0 | | | | RTL, rtl |
 | Modulator outputs unknown after reset (bits) | 0 | 0 | | | | RTL, reset |
+| In-band SFDR, -6 dBFS, 1 to 50 MHz, worst of 10 samples (dB) | >= 50 | 63.46 | 62.47 | 65.28 | 64.44 | model on the extracted array's block runs, model |
+| Multitone power ratio, worst of 10 samples (dB) | >= 38, stretch | 45.95 | 44.39 | 45.28 | 46.05 | model, model |
+| Multitone power ratio, nominal die (dB) | >= 38 | 48.84 | | | | model, model |
+| Model SNDR against the transistors' on the same record (dB) | <= 2 | 0.41 | 0.20 | 0.44 | 1.30 | model and extracted array, tone |
+| Modulator routing violations | 0 | 0 | | | | routed modulator, flow |
+| Modulator setup slack, slow and fast Liberty (ns) | >= 0 | **-2.64**, pending, and 4.79 | | | | routed modulator, flow |
+| Modulator hold slack, slow and fast Liberty (ns) | >= 0 | 0.138 and 0.088 | | | | routed modulator, flow |
 
 The drawn array passed DRC and LVS (151 devices, 35 ports) in the same run, with 1359 fF of extracted wiring capacitance on 21,788 um2. The planted faults half_mirror_ratio, iref_open, driver_skew and crossed_switch_drains were each caught. The ideal codes of the same tone give 66.4 dB of in-band SNDR. The crossings of the supply, temperature and passive ranges are in doc/runs.md, with the one case that still misses. The spectrum of its tone run at tt is below.
 
@@ -84,7 +95,7 @@ The drawn array passed DRC and LVS (151 devices, 35 ports) in the same run, with
 
 The project needs the `signoff` command, which judges every bench against the locked limits of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The tools are expected on the PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenSTA (`sta`), KLayout, Magic, Netgen and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT`. The two commands below install the Python packages they need (pytest, NumPy, Matplotlib) from PyPI.
+The tools are expected on the PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD, KLayout, Magic, Netgen and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. The two commands below install the Python packages they need (pytest, NumPy, Matplotlib) from PyPI.
 
 To run the main job, the 18.75 MHz -6 dBFS tone through the modulator and every analog block as transistors at the typical corner, with its spectrum plot in doc/tone_spectrum_tt.png:
 
@@ -94,7 +105,7 @@ To run the tests, which build the modulator from source, run the unit tests and 
 
     make test
 
-A whole run takes about half an hour on 8 cores. `make crossings` runs the short benches at the crossings of the ranges, outside CI, and `make layout` and `make extract` draw and extract the unit array. `make sta-loop` times the modulator loop on the slow Liberty corner, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
+A whole run takes about half an hour on 8 cores. `make crossings` runs the short benches at the crossings of the ranges, outside CI, and `make layout` and `make extract` draw and extract the unit array. `make sta-loop` times the modulator loop on the slow Liberty corner before placement, `make flow` runs the modulator through the stock OpenROAD flow on its own, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
 
 ## Layout of the repository
 
@@ -102,11 +113,11 @@ A whole run takes about half an hour on 8 cores. `make crossings` runs the short
 |---|---|
 | circuit/ | One SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | The modulator in SystemVerilog |
-| model/ | The serial Python reference of the modulator |
+| model/ | The serial Python reference of the modulator, the converter model and its block runs |
 | measure/ | FFT, filtering, alignment and tone figures, as product code |
-| benches/ | ngspice decks, the tone bench and the logic benches |
+| benches/ | ngspice decks, the tone and model benches, the logic benches and the flow bench |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests and planted faults (tests/faults/); the tests make their own inputs |
-| flow/ | Synthesis and timing scripts of the modulator loop, and the finger merge of the extracted array |
+| flow/ | The OpenROAD flow of the modulator (flow/orfs/), the loop timing scripts, and the finger merge of the extracted array |
 | layout/ | The drawing script of the unit array |
-| doc/ | The design review table, runs, design failures and plots |
+| doc/ | The datasheet, the modulator, the design review table, runs, design failures and plots |

@@ -71,4 +71,29 @@ The codes are formed one clock later from the registered errors, off the loop, u
 | w + 2 | errors of the eight samples, copies of e(-1), e(-2), f(-1) and T(0) of the next word (the loop) |
 | w + 3 | code |
 
-The codes of the word sampled on edge w appear on code after edge w + 3. The serializer loads samples 0 to 3 on the sixth clk edge after clk_word rises and samples 4 to 7 on the seventh, so code must be stable from 7.5 ns after the clk_word edge to the next one. The loop misses its 10 ns budget on the slow Liberty corner (doc/runs.md), and the flow that will close it is not built yet.
+The codes of the word sampled on edge w appear on code after edge w + 3.
+
+## Port timing
+
+The serializer divides clk by 8 and raises clk_word on clk edge E0. It loads samples 0 to 3 into its latches in the clk period that ends on E6 and samples 4 to 7 in the period that ends on E7, and each bank of latches closes when its load enable falls after that edge. The modulator is timed against clk_word at its own clock port, which sees E0 after d_word. A word launched there must reach a bank one latch setup time before the bank closes, and the previous word must stay until the bank of samples 4 to 7 has closed, one clk period before the launching E0. The figures below come from a copy of the digital bench with its probes on clk_word, the two load enables and one latch (schematic serializer, nominal die, one run a corner). The latch setup is taken as its transparent d to q delay, which is an upper bound.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| d_word, E0 to clk_word (ns) | 0.232 | 0.368 | 0.369 | 0.164 |
+| Load enable of samples 0 to 3 falls after E6 (ns) | 0.596 | 0.962 | 0.953 | 0.411 |
+| Load enable of samples 4 to 7 falls after E7 (ns) | 0.602 | 0.969 | 0.961 | 0.416 |
+| Latch d to q (ns) | 0.097 | 0.393 | 0.378 | 0.058 |
+
+flow/orfs/constraint.sdc takes the worst of the corners for each check, so that one set of constraints serves both Liberty corners of the flow. The setup budget uses the latest clk_word, the earliest close and the slowest latch. The hold window uses the earliest clk_word and the latest close, with 0.1 ns of latch hold.
+
+| Ports | Edge | Budget from the clk_word edge at the port | Output delay |
+|---|---|---|---|
+| code[15:0] | E6 (7.5 ns after E0) | 7.5 + 0.41 - 0.39 - 0.37 = 7.15 ns | -max 2.85 ns |
+| code[31:16] | E7 (8.75 ns after E0) | 8.75 + 0.41 - 0.39 - 0.37 = 8.40 ns | -max 1.60 ns |
+| code[31:0] | E7 of the previous word | may change from 1.25 - 0.97 - 0.10 + 0.16 = 0.34 ns before the edge | -min 0.34 ns |
+
+OpenSTA checks hold at an output as arrival >= edge - (min output delay), so the window is entered as a positive -min. The inputs x and rst_n come from a host register on the same clk_word edge. Their -max input delay is the clock-to-Q of sg13g2_dfrbp_1 at slow_1p08V_125C (0.43 ns with a 0.1 ns clock edge into 23 fF) plus 0.2 ns for the route from the host, and their -min input delay is its clock-to-Q at fast_1p32V_m40C (0.18 ns).
+
+## Implementation
+
+`make flow` runs the block through the kit's stock OpenROAD flow (flow/orfs/run.sh and config.mk) at 100 MHz with these constraints and a 5% derate, and the flow bench times the routed block at each Liberty corner on its own. doc/runs.md records the runs. The loop misses its 10 ns word at the slow corner, so setup_slack_slow stays in signoff/pending with the figures of the three recorded loop designs.

@@ -13,8 +13,10 @@ Each bench was run alone with `signoff sim signoff/kernelsteer.toml BENCH --corn
 | step | 1 | 0.69 | 15 ns transient |
 | unit_toggle | 21 | 4.6 | 40 ns transient a run, 20 samples for switching_symmetry_mismatch |
 | digital | 1 | 4.0 | 78 ns transient of serializer and decoder |
-| tone | 1 | 15.2 | 256 ns of the whole chain, modulator in d_cosim, trapezoidal, reltol 2e-4 (15.8 in the whole run below) |
+| tone | 1 | 15.2 | 256 ns of the whole chain, modulator in d_cosim, trapezoidal, reltol 2e-4 (15.8 in the whole run below), then the model's block runs (about 0.6) |
 | supply_tone | 1 | 15.8 | as tone, with 20 mV at 25 MHz on vddd, taken from the whole run below |
+| model | 11 | 9.1 | the array's operating points and a 69 ns toggle transient a run, the nominal die and 10 mismatch samples, with three other jobs sharing the machine (0.60 a run alone) |
+| flow | 1 | 78.9 | stock OpenROAD flow with 4 threads, 24.1 wall minutes, then two timing runs |
 | rtl | 1 | 0.20 | Verilator build and 4096 random samples |
 | reset | 1 | 0.02 | Icarus |
 | array_match in signoff/unit_array.toml | 21 | 4.7 | the unextracted-finger netlist of Magic, 506 devices |
@@ -53,16 +55,95 @@ An earlier comparison on the first array sizes set reltol at 2e-4: against 1e-4 
 
 ## Loop timing of the modulator
 
-`make sta-loop` synthesizes rtl/efb_modulator.sv with Yosys (`synth -noalumacc`, then ABC with flow/abc_speed.script) on sg13g2_stdcell_slow_1p08V_125C and times it in OpenSTA at a 10 ns clk_word with a 5% derate, an ideal clock and no wire load.
+Every figure below comes from `make sta-loop` or the same Yosys, ABC and OpenSTA scripts on a copy of the RTL: sg13g2_stdcell_slow_1p08V_125C, 10 ns clk_word, 5% derate, ideal clock, no wires, so they are pre-route figures. The loop slack is the worst path from a loop-state register to a loop-state register. Every version passed `python3 benches/rtl/run.py` (0 mismatches on 4096 random samples and the directed vectors) and `python3 benches/reset/run.py` (unknown_outputs = 0) before it was timed.
+
+The side-sum form that came before these attempts gave -5.829 ns, from e_q[48] (bit 0 of e(-2)) to e_q[63] (bit 7 of e(7)), with about 7,900 cells. About 5.6 ns of it went to the multi-operand start value of each word, and each stage then took about 1.4 ns against the 0.95 ns budget.
+
+### Attempt 1: the exact u, Q, e rewrite
+
+The side-sum form was replaced by the three accumulators of the serial loop, e(n) = e(n-1) - f(n-1) + Q(n) and Q(n+1) = Q(n) - f(n-1) + u(n+1), with u formed in stage 1 and one three-operand 8-bit add for e and one for Q a sample, written as plain RTL adds. ABC maps each add as a whole, and a sample takes about 1.9 ns.
 
 | Figure | Value |
 |---|---|
-| Loop slack, e_q to e_q | -5.829 ns |
-| Worst path | e_q[48] (bit 0 of e(-2)) to e_q[63] (bit 7 of e(7)), arrives at 15.609 ns against 9.780 ns |
-| Hold slack | +0.047 ns |
-| Cells | about 7,900, 472 flops |
+| Loop slack | -5.741 ns |
+| Worst path | e_q[59] (bit 3 of e(-1)) to e_q[63] (bit 7 of e(7)), arrives at 15.521 ns against 9.780 ns |
+| Cells | 4,695, of which 489 flops |
 
-The loop misses 10 ns by 5.8 ns. Plain `synth` merged the side sums into one adder tree (-28.1 ns), `-noalumacc` kept them as separate adds (-8.2 ns), and the ABC script that buffers and resizes gates gave -5.83 ns. About 5.6 ns goes to the start of the word, before the first loop add, where the state flops feed a multi-operand start value, and each stage then takes about 1.4 ns against the 0.95 ns budget. The flow rows stay pending.
+### Attempt 2: candidates of f selected by f(k-1)
+
+The loop was rewritten in its second-order form e(n) = 2 e(n-1) - e(n-2) - f(n-1) + u(n), and in terms of T(k) = e(k) + f(k-1), which does not depend on f(k-1). Then f(k) = (T(k) >> 3) - (f(k-1) >>> 3) - b(k), with b(k) the borrow of the low three bits, so each sample forms five candidates (T(k) - 8g) >> 3 for g = -2 .. 2 and f(k-1) selects one. T(k) came from side sums of resolved adds, and T(0), Tb(1) and the bases of samples 2 to 7 of the next word were formed at the end of the word and registered. The side-sum chains of resolved adds are as slow as the old loop, and the end-of-word values are later still.
+
+| Figure | Value |
+|---|---|
+| Loop slack | -5.791 ns (-5.622 ns to e_q and p_q) |
+| Worst path | e_q[59] (bit 3 of e(-1)) to T(0) bit 7 of the next word, arrives at 15.568 ns against 9.777 ns |
+| Cells | 7,490, of which 481 flops |
+
+### Attempt 3: carry-save side sums and a two-level pick
+
+T(k) is summed carry-save: the base (k+2) e(-1) - (k+1) e(-2) + G(k), with G(k) formed in stage 1, then each f(j) as it settles as one or two canonical signed-digit partial products, and -2 f(k-2) last. The high five bits of T(k) are added six times, once for each d = -2 .. 3, without the carry from the low three bits, and f(k-1) picks first by that carry and f(k-1) >>> 3, then by the borrow. f enters the partial products as f + 16 = {~f[4], f[3:0]}, so its sign extension does not load it, and the constants go into G(k). Inverted copies of e(-1), e(-2) and f(-1) share out the load of the state registers, and T(0) of the next word is summed carry-save from the carry-save T(7) with f(6) last and registered. This is the version in rtl/efb_modulator.sv. A sample takes about 1.1 ns from e(1) to e(7), and most of the miss is the start of the word, where e(1) settles only 5.0 ns after the edge.
+
+| Figure | Value |
+|---|---|
+| Loop slack | -1.868 ns |
+| Worst path | e_q[59] (bit 3 of e(-1)) to e_q[62] (bit 6 of e(7)), arrives at 11.651 ns against 9.783 ns |
+| Cells | 7,659, of which 504 flops |
+| Gate level | the `make sta-loop` netlist with the kit's Verilog models matches the RTL on the 567 words of the RTL bench in Icarus |
+
+ABC moves these figures by up to about 0.5 ns between versions that differ only in how the same logic is written (attempt 3 and the row at -2.33 ns differ only by unused logic of sample 0 that synthesis removes), so only steps larger than that are reliable. The versions in between, on the way to attempt 3, gave these worst slacks:
+
+| Version | Worst slack |
+|---|---|
+| Second-order form, eight candidates per sample, resolved adds | -8.82 ns |
+| The same with each sample a kept module, which ABC maps without its loads | -19.61 ns |
+| The same with the offsets selected ahead by the high bits of b | -6.26 ns |
+| Carry-save side sums, five 8-bit candidates | -6.11 ns |
+| Six 5-bit candidates without the low carry, pick then borrow | -4.30 ns |
+| Inverted copy of f(-1) for the side sums | -3.95 ns |
+| Bases from e(-1), e(-2) at the start of the word, no end-of-word values | -3.40 ns |
+| f taken as f + 16, copies of e(-1), e(-2) | -2.58 ns |
+| Same, pick written as a one-hot AND-OR | -5.61 ns |
+| All eight bases formed at the end of the word | -4.12 ns |
+| T(0) of the next word formed at the end from e(6) | -2.77 ns |
+| T(0) of the next word formed at the end with f(6) last | -2.33 ns |
+| Bases of samples 0 to 2 formed at the end of the word | -2.94 ns |
+
+The rounding rule of the filtered error was kept. A rule without the borrow of the low three bits costs nothing measurable (`python3 model/rounding_cost.py`, serial loop, 16384 samples: 66.72 dB against 66.93 dB in-band SNDR at bin 383), but its f lies in [-16, 16], and telling +16 from -16 needs the same borrow, so it shortens nothing in the loop. Hand-placed kit cells and latches were not tried. The flow bench timed attempt 3 after routing (below).
+
+## Modulator through the OpenROAD flow
+
+The flow bench (benches/flow/run.py) runs flow/orfs/run.sh, the kit's stock OpenROAD flow on ihp-sg13g2 with the settings of flow/orfs/config.mk and 4 threads, and then times 6_final.odb with the flow's 6_final.spef in OpenROAD, once with the slow Liberty alone and once with the fast alone, with propagated clocks and the constraints of flow/orfs/constraint.sdc (doc/modulator.md). Every figure is from the routed layout.
+
+| Run | RTL | Settings | Wall and CPU minutes | Cells, core area | Route violations | Setup slow, fast (ns) | Hold slow, fast (ns) |
+|---|---|---|---|---|---|---|---|
+| 1 | side-sum loop that came before the attempts | synthesis on the typical Liberty, utilization 50%, density 0.62 | 31.5, 96.9 | 14,189, 285,763 um2 | 0 | -16.847, -1.121 | 0.119, 0.085 |
+| 2 | attempt 3 of the loop | synthesis on the slow Liberty, the rest as run 1 | 28.4, 93.4 | 13,245, 269,453 um2 | 0 | -2.638, 4.794 | 0.138, 0.088 |
+| 3 | attempt 3 of the loop | as run 2, with the measured serializer delays in the output constraints | 24.1, 78.9 | 13,245, 269,453 um2 | 0 | -2.638, 4.794 | 0.138, 0.088 |
+
+Runs 1 and 2 were made with `python3 benches/flow/run.py` on an earlier version of the output constraints, and run 3 with `signoff sim signoff/kernelsteer.toml flow`, each on this machine with other runs sharing it. The CPU minutes of run 3 are the sum of the user and system times in the flow's own logs. The new output constraints changed no figure. In run 2 the worst setup path at the slow corner ran from e_q[57] to t0s_q[5], the carry-save T(0) of the next word. A run with 65% utilization and 0.72 density stopped with congestion in global routing (GRT-0116) and had not gained setup slack by then (-2.15 ns after the tree, -3.27 ns after global routing, as estimated by the flow). The time goes mostly to the timing repair after the clock tree (about 7 minutes) and after global routing (about 7.5 minutes), which runs long because setup stays negative, and to detailed routing (about 9 minutes).
+
+## Converter model
+
+The model bench (benches/model.py) runs two block decks at the corner and sample that signoff gives: an operating-point run of the array with each unit alone on outp and a code sweep from 0 to 15 through the termination, and a 69 ns transient in which unit 0 toggles alone and then units 0, 13 and 14 together, each through its own switch driver, over every history of three states at background codes 2 and 12. It fits the parameters of model/dac_model.py and runs the long records. Every figure below is from `signoff sim signoff/kernelsteer.toml model --corner CORNER --samples 0` on the extracted array and the schematics of the drivers, bias and termination, nominal die.
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Unit current (uA) | 401.99 | 398.86 | 400.14 | 406.30 |
+| Termination (ohm) | 49.99 | 54.31 | 54.63 | 45.70 |
+| Unit output conductance (uS) | 0.750 | 0.575 | 1.002 | 2.072 |
+| Rise and fall error of a unit alone (mV) | -11.12, 11.32 | -17.52, 17.60 | -17.63, 17.69 | -7.89, 8.08 |
+| Asymmetry of a unit alone, background 2 and 12 (mV) | 0.367, 0.026 | 0.300, -0.139 | 0.336, -0.214 | 0.354, 0.030 |
+| Asymmetry of three together, background 2 and 12 (mV) | 0.292, -0.076 | 0.192, -0.262 | 0.218, -0.357 | 0.297, -0.057 |
+| sfdr_min_db | 76.64 | 78.05 | 77.92 | 76.31 |
+| mtpr_db | 48.84 | 52.57 | 52.94 | 48.15 |
+
+The asymmetry is the sum of a unit's rise and fall errors, the mean output error that one up and one down transition leave behind. It is what costs the transistors their SNDR at tt and ff_hot. At those corners it keeps one sign over most of the output range, so it turns the shaped noise into in-band error. At the slow corners it changes sign near mid-scale and mostly cancels. Compared sample by sample with the transistor tone runs at tt and ss_cold, the model's asymmetry matched unit by unit (0.381, 0.279, 0.328 down to -0.100 mV in the transistors against 0.357, 0.290, 0.285 down to -0.101 mV in the model at tt). What was left was a linear lag of the whole chain of 25 ps at tt and 48 ps at ss_cold, and after it the samples differed by 0.056 and 0.086 mV rms. The static output conductance cancels to first order in the differential output, and the settling into the next period is -0.008 mV.
+
+The first model held one transition error for every step and read the ss_cold tone 2.3 dB low. Extrapolating linearly in the number of switching units past three read the SNDR 1.5 to 2.3 dB high. The model now interpolates between one unit and three and holds the three-unit value for larger steps. That form was chosen by comparing with the transistor SNDR at tt and ss_cold, so the agreement at those two corners is not independent of it, while every parameter value still comes from the block runs alone.
+
+With 10 mismatch samples at tt (`--samples 10`) sfdr_min_db read 63.46 to 72.10 dB and mtpr_db 45.95 to 52.38 dB, with unit sigmas of 0.35 to 0.59%. One model run takes 0.60 CPU minutes at tt and 0.61 at ss_hot, of which the array run is about 6 s and the long records under a second.
+
+With the always-on gate of the driver's complement path at a quarter of its width (the planted fault complement_gate_keeper_size), the asymmetry at tt became -0.81 and -1.23 mV, mtpr_db fell to 36.89 dB and sfdr_min_db to 63.50 dB. The same slip on the complement output inverter moved mtpr_db only to 47.23 dB, because the cross-coupled pair sets the crossing.
 
 ## Crossings of the ranges
 
