@@ -47,7 +47,7 @@ model/dac_model.py is the behavioural model that carries the long records: SFDR 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN for kernelsteer and SIGNOFF PASS for unit_array, 2026-12-23, 30 minutes on 8 cores). In every transistor row the unit array is its extraction (Magic, capacitance only, fingers merged by `make extract`) and every other block is its schematic, with kit devices and estimated wire loads. The logic figures come from the RTL. A row that gives one figure a corner was run on the nominal die. A row with samples gives the worst of 20 mismatch samples, or their mean where it says so. Rows that are not met or not built yet are in signoff/pending.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN for kernelsteer and SIGNOFF PASS for unit_array, 2026-12-23, commit e64dbc7, 53 minutes on 8 cores). In every transistor row the unit array is its extraction (Magic, capacitance only, fingers merged by `make extract`) and every other block is its schematic, with kit devices and estimated wire loads. The logic figures come from the RTL, the modulator's timing from its routed layout and the model's figures from the model, with its parameters from block runs on the extracted array at the same corner and sample. doc/datasheet.md gives the same figures as minimum, typical and maximum, with the curves. A row that gives one figure a corner was run on the nominal die. A row with samples gives the worst of 20 mismatch samples, or their mean where it says so. Rows that are not met or not built yet are in signoff/pending.
 
 A tone record is 128 samples of the low-pass filtered output, computed from 160 converter samples, because the 33-tap filter needs 16 guard samples on each side. Full scale is a sine of 2048 input codes, which is 8 units or 320 mV peak differential at 400 uA and 50 ohm, as the modulator's input defines it. The 15 units swing at most 7.5 units about mid-scale, so against the converter's own largest sine every dBFS figure here would read 0.56 dB higher. Spurs are referred to the measured tone and its known -6 dBFS level.
 
@@ -81,13 +81,14 @@ A tone record is 128 samples of the low-pass filtered output, computed from 160 
 | Modulator outputs unknown after reset (bits) | 0 | 0 | | | | RTL, reset |
 | In-band SFDR, -6 dBFS, 1 to 50 MHz, worst of 10 samples (dB) | >= 50 | 63.46 | 62.47 | 65.28 | 64.44 | model on the extracted array's block runs, model |
 | Multitone power ratio, worst of 10 samples (dB) | >= 38, stretch | 45.95 | 44.39 | 45.28 | 46.05 | model, model |
-| Multitone power ratio, nominal die (dB) | >= 38 | 48.84 | | | | model, model |
+| Multitone power ratio, nominal die (dB) | >= 38 | 48.84 | | | | model, model (project row mtpr_typical) |
 | Model SNDR against the transistors' on the same record (dB) | <= 2 | 0.41 | 0.20 | 0.44 | 1.30 | model and extracted array, tone |
+| Model in-band SNDR of the same record (dB) | none | 62.36 | 66.49 | 66.34 | 61.60 | model, tone |
 | Modulator routing violations | 0 | 0 | | | | routed modulator, flow |
 | Modulator setup slack, slow and fast Liberty (ns) | >= 0 | **-2.64**, pending, and 4.79 | | | | routed modulator, flow |
 | Modulator hold slack, slow and fast Liberty (ns) | >= 0 | 0.138 and 0.088 | | | | routed modulator, flow |
 
-The drawn array passed DRC and LVS (151 devices, 35 ports) in the same run, with 1359 fF of extracted wiring capacitance on 21,788 um2. The planted faults half_mirror_ratio, iref_open, driver_skew and crossed_switch_drains were each caught. The ideal codes of the same tone give 66.4 dB of in-band SNDR. The crossings of the supply, temperature and passive ranges are in doc/runs.md, with the one case that still misses. The spectrum of its tone run at tt is below.
+The drawn array passed DRC and LVS (151 devices, 35 ports) in the same run, with 1359 fF of extracted wiring capacitance on 21,788 um2. The planted faults half_mirror_ratio, iref_open, driver_skew, complement_gate_keeper_size (on the model's mtpr_typical), code_shift_logical (on rtl_bit_exact) and crossed_switch_drains (in the layout) were each caught. The ideal codes of the same tone give 66.4 dB of in-band SNDR. The crossings of the supply, temperature and passive ranges are in doc/runs.md, with the one case that still misses. The spectrum of its tone run at tt is below.
 
 ![Tone spectrum at tt](doc/tone_spectrum_tt.png)
 
@@ -105,7 +106,7 @@ To run the tests, which build the modulator from source, run the unit tests and 
 
     make test
 
-A whole run takes about half an hour on 8 cores. `make crossings` runs the short benches at the crossings of the ranges, outside CI, and `make layout` and `make extract` draw and extract the unit array. `make sta-loop` times the modulator loop on the slow Liberty corner before placement, `make flow` runs the modulator through the stock OpenROAD flow on its own, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
+A whole run takes about 55 minutes on 8 cores, most of it the eight full-chain runs and then the OpenROAD flow (doc/runs.md). `make crossings` runs the short benches at the crossings of the ranges, outside CI, and `make layout` and `make extract` draw and extract the unit array. `make sta-loop` times the modulator loop on the slow Liberty corner before placement, `make flow` runs the modulator through the stock OpenROAD flow on its own, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
 
 ## Layout of the repository
 

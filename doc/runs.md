@@ -199,17 +199,16 @@ The tail of a unit still moves with code, because the short switch has a low out
 
 ## Whole sign-off run
 
-`.ci/run` was run once on a clean clone of this repository, with a copy of the shared folder beside it and an empty HOME, on this 8-core machine, at commit b84724b. It installed the Python packages, ran the 83 unit tests, built the tone host, drew and extracted the array and ran `signoff run` on both configurations. It took 29.6 minutes from start to end (00:43:56 to 01:13:32) and exited 0. signoff/kernelsteer.toml ended SIGNOFF OPEN, with the spec check at 1625 s and the three faults caught in 32 s. Every row that failed is on signoff/pending: sfdr and model_agreement (no model yet), the five flow rows, and switch_headroom_vddd_high (29.0 mV). signoff/unit_array.toml ended SIGNOFF PASS in under 2 minutes, with its spec check at 93 s and its fault caught in 5 s. README.md lists the figures by corner. The commits after it changed documents, the wording of signoff/pending and one comment in benches/switch_margin.spice. `.ci/run` was then run again the same way at commit 6ea98d2, where it took 26.8 minutes (01:44:08 to 02:10:54) and exited 0, with the spec check at 1455 s, the same rows open and every fault caught. The commit after that adds only doc/failures/switch-margin-fast-low-vdda.md.
+`.ci/run` was run on a clean clone of this repository, with a copy of the shared folder beside it and an empty HOME, on this 8-core machine, at commit e64dbc7. It installed the Python packages, ran the 139 unit tests, built the tone host, drew and extracted the array and ran `signoff run` on both configurations. It took 53.4 minutes (06:52:44 to 07:46:07) and exited 0. signoff/kernelsteer.toml ended SIGNOFF OPEN, with the spec check at 3018 s and the five faults caught in 55 s. The rows that failed are setup_slack_slow (-2.638 ns) and switch_headroom_vddd_high (28.99 mV), both on signoff/pending. signoff/unit_array.toml ended SIGNOFF PASS. README.md lists the figures by corner, and every transistor figure equals that of the run at commit 6ea98d2 before the model and the flow were added.
 
-The eight full-chain runs started first and held most of the cores for 12 to 16 minutes, while the short benches filled the cores that came free. The digital bench started as the last full-chain runs ended, and its run at ss_cold, about ten minutes long, set the end of the spec check. So the time goes to the eight full-chain runs and then to the digital bench.
+An earlier run at commit cbee25f took 47 minutes to its spec check (2722 s) and failed on the fault code_shift_logical. The rtl bench had exited non-zero on its mismatches, so signoff read no figure and could not see the row go from pass to fail. Under sign-off the bench now takes `--figures`, prints its figures and exits 0, and leaves the mismatches to rtl_bit_exact.
+
+signoff queues the runs in the order of the rows, the locked rows first, on 8 workers. The four tone and four supply_tone runs take the workers about a minute in, after the 80 array_match runs, and hold them for 12 to 16 minutes. The 40 model runs follow in about 6 minutes, and the flow starts about 19 minutes into the check, with the project rows' short benches filling the workers beside it. The flow then runs alone for its last 15 minutes or so, so it sets the end of the check. It took 30.8 minutes inside this run and 27.2 inside the earlier one, against 24.1 minutes with fewer jobs beside it.
 
 | Bench at each corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tone, CPU minutes of ngspice | 15.8 | 13.3 | 12.4 | 16.1 |
-| tone, wall minutes inside the run | 15.8 | 13.4 | 12.5 | 16.2 |
-| supply_tone, CPU minutes of ngspice | 15.8 | 13.4 | 12.4 | 16.2 |
-| supply_tone, wall minutes inside the run | 15.8 | 13.5 | 12.5 | 16.4 |
+| tone, CPU minutes of ngspice | 16.2 | 14.2 | 13.1 | 16.3 |
+| supply_tone, CPU minutes of ngspice | 16.2 | 14.0 | 13.1 | 16.8 |
+| model, CPU minutes, sum of 10 samples | 5.8 | 6.6 | 7.1 | 6.1 |
 
-tone and supply_tone carry `minutes = 70`. The longest wall time here was 16.4 minutes, so the margin is 4.3 times. A whole run of the landed project on another machine of the same kind took 45 minutes for each of these runs, before the trapezoidal integration cut their CPU time by a quarter, and 70 minutes is 1.5 times that. Every other bench runs under signoff's default limit.
-
-The CPU time of the whole run adds up to about 190 minutes: 115 in the eight full-chain runs, about 20 in each of switch_margin over its 252 runs, digital over its four corners and array_match in signoff/unit_array.toml over its 84 runs on Magic's unmerged netlist, and the rest in the short benches and the faults. On a machine with two cores the same run would take about an hour and a half.
+tone and supply_tone carry `minutes = 70`, model `minutes = 10` for a run of well under a minute, and flow `minutes = 90` for 30.8 minutes inside the run, a margin of 2.9 times. The CPU time of the whole run adds up to about 300 minutes: about 120 in the eight full-chain runs, about 80 in the flow (the sum of its logs in run 3 above), 26 in the 41 model runs, and the rest in the short benches and the faults as before. On a machine with two cores the same run would take about two and a half hours, longer than the 90 minutes that CI allows.
