@@ -33,7 +33,7 @@ from measure import (
     tone_gain_db,
 )
 from model.blocks import BlockError, block_parameters
-from model.dac_model import output_samples
+from model.dac_model import output_samples, record_sndr_db
 from model.reference import modulate
 
 PERIOD = 1.25e-9
@@ -224,8 +224,7 @@ def measure_run(wave, vdd, vddd, supply_tone):
 def model_figures(parameters, sndr_db):
     """Model SNDR of the same record, from the reference codes that the samples were aligned to."""
     codes = modulate(host_samples())[:SAMPLES_NEEDED - EXPECTED_LAG]
-    record = filtered_record(output_samples(codes, parameters), GUARD)
-    sndr_model_db = tone_figures(record, TONE_BIN, TONE_DBFS)["sndr_db"]
+    sndr_model_db = record_sndr_db(output_samples(codes, parameters), GUARD, TONE_BIN)
     return {
         "sndr_model_db": sndr_model_db,
         "sndr_difference_db": sndr_difference(sndr_model_db, sndr_db),

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import reference as ref  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import model.reference as ref  # noqa: E402
+from measure.linearity import power_spectrum  # noqa: E402
 
 RECORD = 16384
 SETTLING = 512
@@ -48,17 +49,9 @@ def modulate(samples, rule):
     return codes, moved
 
 
-def blackman_harris(count):
-    n = np.arange(count)
-    a = (0.35875, 0.48829, 0.14128, 0.01168)
-    phase = 2 * np.pi * n / count
-    return a[0] - a[1] * np.cos(phase) + a[2] * np.cos(2 * phase) - a[3] * np.cos(3 * phase)
-
-
 def in_band_sndr_db(codes, tone_bin):
-    record = codes[SETTLING:].astype(float)
-    record -= record.mean()
-    power = np.abs(np.fft.rfft(record * blackman_harris(len(record)))) ** 2
+    record = codes[SETTLING:]
+    power = power_spectrum(record)
     band = np.arange(DC_BINS, len(record) // (2 * OSR) + 1)
     tone = np.abs(band - tone_bin) <= TONE_HALF_WIDTH
     return 10 * np.log10(power[band[tone]].sum() / power[band[~tone]].sum())

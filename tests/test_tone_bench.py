@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import tone  # noqa: E402
 from benches.tone_words import host_samples  # noqa: E402
+from model import dac_model  # noqa: E402
 from model.blocks import BlockError  # noqa: E402
 from model.dac_model import ideal_parameters  # noqa: E402
 from model.reference import modulate  # noqa: E402
@@ -170,12 +171,12 @@ def test_model_samples_line_up_with_the_transistor_record(monkeypatch):
     # 400 uA into 50 ohm is the synthetic back end's 40 mV a unit about -0.3 V
     figures, record, _ = tone.measure_run(synthetic_wave(False), VDD, VDDD, False)
     captured = {}
-    original = tone.filtered_record
+    original = dac_model.filtered_record
 
     def keep(stream, start):
         captured["record"] = original(stream, start)
         return captured["record"]
-    monkeypatch.setattr(tone, "filtered_record", keep)
+    monkeypatch.setattr(dac_model, "filtered_record", keep)
     tone.model_figures(ideal_parameters(), figures["sndr_db"])
     assert np.allclose(captured["record"], record, atol=1e-3)
 

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Modulator RTL against the serial reference"""
 
+import argparse
 import os
 import resource
 import subprocess
 import sys
 import time
-
-import argparse
 
 import numpy as np
 
