@@ -51,12 +51,20 @@ flow:
 unit-tests: setup
 	$(PYTHON) -m pytest -q tests
 
-# Unit array layout, drawn by klayout -zz, which loads the kit's SG13_dev PCells (the Python module alone does not)
+# Unit array layout, drawn by klayout -zz, which loads the kit's SG13_dev PCells (the Python module alone does not).
+# The script also writes the rail drops that switch_margin reads, and its tables. The PCells write
+# preprocessed code to a fixed name in the temporary folder, so each build gets a folder of its own
+# to keep two builds from racing (faults build in parallel copies).
 .PHONY: layout
-layout: build/layout/unit_array.gds
+layout: build/layout/unit_array.gds build/layout/unit_array_drops.spice
 
-build/layout/unit_array.gds: layout/unit_array.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/unit_array.py
+build/layout/unit_array.gds build/layout/unit_array_drops.spice &: layout/unit_array.py
+	mkdir -p build/layout/tmp
+	rm -f build/layout/unit_array_drops.spice
+	TMPDIR=$$PWD/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/unit_array.py > build/layout/unit_array_tables.txt; \
+	  status=$$?; cat build/layout/unit_array_tables.txt; exit $$status
+	@test -s build/layout/unit_array_drops.spice || { echo "layout/unit_array.py wrote no drops"; exit 1; }
 
 # Extracted array for the converter's benches, each device's fingers merged
 .PHONY: extract

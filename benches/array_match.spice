@@ -77,10 +77,10 @@ xgateb13 swb13 inb13 vdda 0 switch_driver_inv wn=2u wp=6u
 xgateb14 swb14 inb14 vdda 0 switch_driver_inv wn=2u wp=6u
 
 * array with ammeters at its outputs
-xbias iref vbn vbc vdda 0 bias_mirror
+xbias iref vbn vbc ref vdda 0 bias_mirror
 xarr sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14
 + swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 swb8 swb9 swb10 swb11 swb12 swb13 swb14
-+ arrp arrn vbn vbc 0 unit_array
++ arrp arrn vbn vbc iref ref 0 unit_array
 vap arrp outp 0
 van arrn outn 0
 xterm outp outn vdda 0 termination

@@ -26,10 +26,10 @@ xdrv13 clk t13 sw13 swb13 vddd vdda vss switch_driver
 xdrv14 clk t14 sw14 swb14 vddd vdda vss switch_driver
 
 * bias, array, termination
-xbias iref vbn vbc vdda vss bias_mirror
+xbias iref vbn vbc ref vdda vss bias_mirror
 xarray sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14
 + swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 swb8 swb9 swb10 swb11 swb12 swb13 swb14
-+ outp outn vbn vbc vss unit_array
++ outp outn vbn vbc iref ref vss unit_array
 xterm outp outn vdda vss termination
 
 * clock spine to the fifteen drivers

@@ -1,7 +1,7 @@
 * unit_array
 .subckt unit_array sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14
 + swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 swb8 swb9 swb10 swb11 swb12 swb13 swb14
-+ outp outn vbn vbc vss
++ outp outn vbn vbc iref ref vss
 
 * units, src and tail labelled in the drawn top cell for the benches
 xu0 sw0 swb0 outp outn vbn vbc src0 tail0 vss unit_cell
@@ -20,7 +20,10 @@ xu12 sw12 swb12 outp outn vbn vbc src12 tail12 vss unit_cell
 xu13 sw13 swb13 outp outn vbn vbc src13 tail13 vss unit_cell
 xu14 sw14 swb14 outp outn vbn vbc src14 tail14 vss unit_cell
 
-* dummy source segments, the four corners of the 8x8 matrix and a ring of 36 around it
+* mirror reference, one source segment in the matrix on the units' own ground
+xmr ref iref vss vss sg13_lv_nmos w=20u l=1.2u ng=2    ; one segment, a quarter of the unit source it mirrors
+
+* dummy source segments, three spare cells of the 8x8 matrix and a ring of 36 around it
 xds0 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 xds1 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 xds2 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
@@ -60,7 +63,6 @@ xds35 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 xds36 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 xds37 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 xds38 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
-xds39 vss vss vss vss sg13_lv_nmos w=20u l=1.2u ng=2
 
 * dummy cascodes at the ends of the cascode row
 xdc0 vss vss vss vss sg13_lv_nmos w=100u l=0.2u ng=10
