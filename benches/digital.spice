@@ -16,9 +16,12 @@ vrst rst_source 0 pwl(0 0 7.77n 0 7.83n {vdd})
 xrstbuf rst_n rst_source vddd 0 sg13g2_buf_1
 
 * Code words
-* Word w follows the clk edge 7 + 8w that raises clk_word, after the delays
-* 2.5 ns, 2.5 ns, 0.3 ns, 2.5 ns, 5.0 ns, 2.5 ns, 2.5 ns.
-* Word 2 changes early, word 4 at the latest time the modulator may change.
+* Word w follows its E0, clk edge 7 + 8w, which raises clk_word. Word 2 changes 0.17 ns
+* before its E0 and word 4 changes samples 0-3 at E0 + 7.51 ns and samples 4-7 at
+* E0 + 8.76 ns, the earliest and latest times that flow/orfs/constraint.sdc allows
+* (doc/modulator.md). The other words change at E0 + 2.5 ns. At tt the code buffers
+* delay a change as much as the clock buffer delays E0, so the code pins cross within
+* 5 ps of these times, beyond each limit, and the deck prints where they cross.
 * word 0: 0 15 1 14 2 13 3 12
 * word 1: 4 11 5 10 6 9 7 8
 * word 2: 15 0 15 0 8 7 8 7
@@ -26,38 +29,38 @@ xrstbuf rst_n rst_source vddd 0 sg13g2_buf_1
 * word 4: 1 2 4 8 15 14 12 0
 * word 5: 13 3 7 9 0 0 15 15
 * word 6: 2 12 8 6 15 15 0 0
-vcode0 code_source0 0 pwl(0 0 28.80n 0 28.86n {vdd} 71.00n {vdd} 71.06n 0)
-vcode1 code_source1 0 pwl(0 0 28.80n 0 28.86n {vdd} 41.00n {vdd} 41.06n 0 71.00n 0 71.06n {vdd})
-vcode2 code_source2 0 pwl(0 0 21.00n 0 21.06n {vdd} 53.50n {vdd} 53.56n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode3 code_source3 0 pwl(0 0 28.80n 0 28.86n {vdd} 41.00n {vdd} 41.06n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode4 code_source4 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode5 code_source5 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 41.00n 0 41.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode0 code_source0 0 pwl(0 0 28.33n 0 28.39n {vdd} 71.00n {vdd} 71.06n 0)
+vcode1 code_source1 0 pwl(0 0 28.33n 0 28.39n {vdd} 41.00n {vdd} 41.06n 0 71.00n 0 71.06n {vdd})
+vcode2 code_source2 0 pwl(0 0 21.00n 0 21.06n {vdd} 56.01n {vdd} 56.07n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode3 code_source3 0 pwl(0 0 28.33n 0 28.39n {vdd} 41.00n {vdd} 41.06n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode4 code_source4 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode5 code_source5 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 41.00n 0 41.06n {vdd} 71.00n {vdd} 71.06n 0)
 vcode6 code_source6 0 pwl(0 0 11.00n 0 11.06n {vdd} 21.00n {vdd} 21.06n 0 71.00n 0 71.06n {vdd})
-vcode7 code_source7 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 41.00n 0 41.06n {vdd} 53.50n {vdd} 53.56n 0 71.00n 0 71.06n {vdd})
-vcode8 code_source8 0 pwl(0 0 11.00n 0 11.06n {vdd} 53.50n {vdd} 53.56n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode9 code_source9 0 pwl(0 0 28.80n 0 28.86n {vdd} 41.00n {vdd} 41.06n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode10 code_source10 0 pwl(0 0 21.00n 0 21.06n {vdd} 41.00n {vdd} 41.06n 0 53.50n 0 53.56n {vdd} 71.00n {vdd} 71.06n 0)
-vcode11 code_source11 0 pwl(0 0 28.80n 0 28.86n {vdd} 53.50n {vdd} 53.56n 0 71.00n 0 71.06n {vdd})
+vcode7 code_source7 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 41.00n 0 41.06n {vdd} 56.01n {vdd} 56.07n 0 71.00n 0 71.06n {vdd})
+vcode8 code_source8 0 pwl(0 0 11.00n 0 11.06n {vdd} 56.01n {vdd} 56.07n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode9 code_source9 0 pwl(0 0 28.33n 0 28.39n {vdd} 41.00n {vdd} 41.06n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode10 code_source10 0 pwl(0 0 21.00n 0 21.06n {vdd} 41.00n {vdd} 41.06n 0 56.01n 0 56.07n {vdd} 71.00n {vdd} 71.06n 0)
+vcode11 code_source11 0 pwl(0 0 28.33n 0 28.39n {vdd} 56.01n {vdd} 56.07n 0 71.00n 0 71.06n {vdd})
 vcode12 code_source12 0 pwl(0 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode13 code_source13 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 41.00n 0 41.06n {vdd} 53.50n {vdd} 53.56n 0 71.00n 0 71.06n {vdd})
-vcode14 code_source14 0 pwl(0 0 11.00n 0 11.06n {vdd} 21.00n {vdd} 21.06n 0 41.00n 0 41.06n {vdd} 53.50n {vdd} 53.56n 0 71.00n 0 71.06n {vdd})
-vcode15 code_source15 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 53.50n 0 53.56n {vdd} 71.00n {vdd} 71.06n 0)
+vcode13 code_source13 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 41.00n 0 41.06n {vdd} 56.01n {vdd} 56.07n 0 71.00n 0 71.06n {vdd})
+vcode14 code_source14 0 pwl(0 0 11.00n 0 11.06n {vdd} 21.00n {vdd} 21.06n 0 41.00n 0 41.06n {vdd} 56.01n {vdd} 56.07n 0 71.00n 0 71.06n {vdd})
+vcode15 code_source15 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 56.01n 0 56.07n {vdd} 71.00n {vdd} 71.06n 0)
 vcode16 code_source16 0 pwl(0 0 41.00n 0 41.06n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
-vcode17 code_source17 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 41.00n 0 41.06n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
-vcode18 code_source18 0 pwl(0 0 21.00n 0 21.06n {vdd} 28.80n {vdd} 28.86n 0 53.50n 0 53.56n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
-vcode19 code_source19 0 pwl(0 0 28.80n 0 28.86n {vdd} 41.00n {vdd} 41.06n 0 53.50n 0 53.56n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
+vcode17 code_source17 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 41.00n 0 41.06n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
+vcode18 code_source18 0 pwl(0 0 21.00n 0 21.06n {vdd} 28.33n {vdd} 28.39n 0 57.26n 0 57.32n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
+vcode19 code_source19 0 pwl(0 0 28.33n 0 28.39n {vdd} 41.00n {vdd} 41.06n 0 57.26n 0 57.32n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
 vcode20 code_source20 0 pwl(0 0 11.00n 0 11.06n {vdd} 41.00n {vdd} 41.06n 0 71.00n 0 71.06n {vdd})
-vcode21 code_source21 0 pwl(0 0 28.80n 0 28.86n {vdd} 41.00n {vdd} 41.06n 0 53.50n 0 53.56n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
-vcode22 code_source22 0 pwl(0 0 11.00n 0 11.06n {vdd} 21.00n {vdd} 21.06n 0 28.80n 0 28.86n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
-vcode23 code_source23 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 41.00n 0 41.06n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
-vcode24 code_source24 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 41.00n 0 41.06n {vdd} 53.50n {vdd} 53.56n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode25 code_source25 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 41.00n 0 41.06n {vdd} 53.50n {vdd} 53.56n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode26 code_source26 0 pwl(0 0 21.00n 0 21.06n {vdd} 28.80n {vdd} 28.86n 0 53.50n 0 53.56n {vdd} 71.00n {vdd} 71.06n 0)
-vcode27 code_source27 0 pwl(0 0 28.80n 0 28.86n {vdd} 71.00n {vdd} 71.06n 0)
-vcode28 code_source28 0 pwl(0 0 28.80n 0 28.86n {vdd} 41.00n {vdd} 41.06n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode29 code_source29 0 pwl(0 0 28.80n 0 28.86n {vdd} 41.00n {vdd} 41.06n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode30 code_source30 0 pwl(0 0 11.00n 0 11.06n {vdd} 21.00n {vdd} 21.06n 0 28.80n 0 28.86n {vdd} 53.50n {vdd} 53.56n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
-vcode31 code_source31 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.80n {vdd} 28.86n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode21 code_source21 0 pwl(0 0 28.33n 0 28.39n {vdd} 41.00n {vdd} 41.06n 0 57.26n 0 57.32n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
+vcode22 code_source22 0 pwl(0 0 11.00n 0 11.06n {vdd} 21.00n {vdd} 21.06n 0 28.33n 0 28.39n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
+vcode23 code_source23 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 41.00n 0 41.06n {vdd} 61.00n {vdd} 61.06n 0 71.00n 0 71.06n {vdd})
+vcode24 code_source24 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 41.00n 0 41.06n {vdd} 57.26n {vdd} 57.32n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode25 code_source25 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 41.00n 0 41.06n {vdd} 57.26n {vdd} 57.32n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode26 code_source26 0 pwl(0 0 21.00n 0 21.06n {vdd} 28.33n {vdd} 28.39n 0 57.26n 0 57.32n {vdd} 71.00n {vdd} 71.06n 0)
+vcode27 code_source27 0 pwl(0 0 28.33n 0 28.39n {vdd} 71.00n {vdd} 71.06n 0)
+vcode28 code_source28 0 pwl(0 0 28.33n 0 28.39n {vdd} 41.00n {vdd} 41.06n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode29 code_source29 0 pwl(0 0 28.33n 0 28.39n {vdd} 41.00n {vdd} 41.06n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode30 code_source30 0 pwl(0 0 11.00n 0 11.06n {vdd} 21.00n {vdd} 21.06n 0 28.33n 0 28.39n {vdd} 57.26n {vdd} 57.32n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
+vcode31 code_source31 0 pwl(0 0 11.00n 0 11.06n {vdd} 28.33n {vdd} 28.39n 0 61.00n 0 61.06n {vdd} 71.00n {vdd} 71.06n 0)
 xcodebuf0 code0 code_source0 vddd 0 sg13g2_buf_1
 xcodebuf1 code1 code_source1 vddd 0 sg13g2_buf_1
 xcodebuf2 code2 code_source2 vddd 0 sg13g2_buf_1
@@ -153,7 +156,7 @@ echo "running transient"
 tran 5p 78n
 
 * Resample on the 5 ps grid
-linearize v(vddd) v(clk) v(clk_word) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
+linearize v(vddd) v(clk) v(clk_word) v(code0) v(code2) v(code18) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 let half = v(vddd)[0]/2
 let high = 0.9*v(vddd)[0]
 let low = 0.1*v(vddd)[0]
@@ -168,6 +171,19 @@ let clk_word_edge = floor((word_first - clk_release)/1.25n) + 1
 let clk_word_period_ns = (word_second - word_first)*1e9
 echo "clk_word_edge = $&clk_word_edge"
 echo "clk_word_period_ns = $&clk_word_period_ns"
+
+* Check where the early and late code changes land
+meas tran word2_e0 when v(clk)=$&half rise=23
+meas tran word4_e0 when v(clk)=$&half rise=39
+meas tran early_at when v(code0)=$&half cross=1 td=27n
+meas tran late_low_at when v(code2)=$&half cross=1 td=50n
+meas tran late_high_at when v(code18)=$&half cross=1 td=50n
+let early_change_ns = (early_at - word2_e0)*1e9
+let late_low_change_ns = (late_low_at - word4_e0)*1e9
+let late_high_change_ns = (late_high_at - word4_e0)*1e9
+echo "early_change_ns = $&early_change_ns"
+echo "late_low_change_ns = $&late_low_change_ns"
+echo "late_high_change_ns = $&late_high_change_ns"
 
 * Check every t line in every slot
 * Sample k of word w is on b after clk edge 14 + 8w + k, and t is sampled 50 ps before the next edge.

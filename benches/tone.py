@@ -49,11 +49,11 @@ HOST_LIBRARY = ROOT / "build/cosim/tone_host.so"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Output sample m is the period after clk edge m that follows reset release, and
-# clk_word first rises on edge 0. Codes of host word w reach the modulator output
-# after clk_word edge w + 3, the serializer loads them in that word and the drivers
-# send sample 0 out on the first edge of the next word, so host sample n is output
-# sample n + 32.
-EXPECTED_LAG = 32
+# clk_word first rises on edge 0. The modulator takes host word w on clk_word edge
+# w + 2 and puts its codes out after edge w + 5, the serializer loads them in that
+# word and the drivers send sample 0 out on the first edge of the next word, so host
+# sample n is output sample n + 48.
+EXPECTED_LAG = 48
 LAG_SEARCH = 6
 FIRST_EDGE = FIRST_CLOCK_EDGE + PERIOD * np.ceil((RESET_RELEASE - FIRST_CLOCK_EDGE) / PERIOD)
 SAMPLES_NEEDED = EXPECTED_LAG + LAG_SEARCH + 2 * GUARD + RECORD + 1

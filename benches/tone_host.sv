@@ -13,11 +13,19 @@ module tone_host (
   assign clk_word = in[0];
   assign rst_n    = in[1];
 
+  // wait out the two edges that the modulator ignores after reset
+  logic [1:0] start;
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n)
+      start <= '0;
+    else
+      start <= {start[0], 1'b1};
+
   // step through the words, then hold the last one
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n)
       index <= '0;
-    else if (index != $bits(index)'(WORD_COUNT - 1))
+    else if (start[1] && index != $bits(index)'(WORD_COUNT - 1))
       index <= index + 1'b1;
 
   assign x = WORDS[index];

@@ -226,11 +226,23 @@ module efb_modulator (
     assign y[4*k +: 4] = s[11:8];
   end
 
+  // reset synchronizer
+  // Only these two flops take rst_n, because its release can come less than one clk period
+  // before the first clk_word edge. The other registers leave reset on the second edge after
+  // the release, over a whole word, and sample their first word on the third.
+  logic [1:0] reset_sync_q;
+  logic       reset_word_n;
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) reset_sync_q <= 2'b00;
+    else        reset_sync_q <= {reset_sync_q[0], 1'b1};
+  end
+  assign reset_word_n = reset_sync_q[1];
+
   // pipeline registers
   // Codes of the word sampled on edge w leave on edge w + 3. Pipeline bubbles after
   // reset carry u = 0 and X = 0, which keeps the error state at 0 for the first word.
-  always_ff @(posedge clk_word or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_word or negedge reset_word_n) begin
+    if (!reset_word_n) begin
       x_q  <= '0;
       v1_q <= 1'b0;
       u_q  <= '0;

@@ -1,5 +1,6 @@
 """Tone bench on synthetic waveforms"""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,11 +10,14 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import tone  # noqa: E402
+from benches import tone_words  # noqa: E402
 from benches.tone_words import host_samples  # noqa: E402
 from model import dac_model  # noqa: E402
 from model.blocks import BlockError  # noqa: E402
 from model.dac_model import ideal_parameters  # noqa: E402
-from model.reference import modulate  # noqa: E402
+from model.reference import modulate, unpack_codes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 VDDD = 1.1
@@ -32,7 +36,7 @@ MODEL = ["sndr_model_db", "sndr_difference_db"]
 
 
 def synthetic_wave(supply_tone):
-    """ngspice columns of an ideal back end, the codes of host sample n in output sample n + 32."""
+    """ngspice columns of an ideal back end, the codes of host sample n in output sample n + 48."""
     stop_ps = int(round(tone.FIRST_EDGE * 1e12)) + PERIOD_PS * tone.SAMPLES_NEEDED + 200
     time_ps = np.arange(0, stop_ps + 1, STEP_PS)
     time = time_ps * 1e-12
@@ -196,3 +200,61 @@ def test_main_fails_when_a_block_run_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(sys, "argv", ["tone.py"])
     with pytest.raises(BlockError, match="unit 3"):
         tone.main()
+
+
+# Host and modulator in Verilator
+
+# The serializer loads the codes present after clk_word edge E and sends code k out in
+# output sample 8 (E + 1) + k, counting from the first clk_word edge (digital bench).
+HOST_BENCH = """
+`timescale 1ns/1ps
+module tb_host;
+  logic        clk_word = 1'b0, rst_n = 1'b0;
+  logic [31:0] code;
+  tone_host host (.in({rst_n, clk_word}), .out(code));
+  initial begin
+    #5 rst_n = 1'b1;
+    #1.25;
+    repeat (EDGES) begin
+      clk_word = 1'b1;
+      #2 $display("code %h", code);
+      #3 clk_word = 1'b0;
+      #5;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def host_output_stream(folder, edges):
+    """Output samples of the host and modulator from the release of rst_n, in clk periods."""
+    words = folder / "tone_words.svh"
+    subprocess.run([sys.executable, str(ROOT / "benches/tone_words.py"), str(words)], check=True)
+    bench = folder / "tb_host.sv"
+    bench.write_text(HOST_BENCH.replace("EDGES", str(edges)))
+    subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "2", f"-I{folder}",
+                    "--top-module", "tb_host", "--Mdir", str(folder / "obj"), "-o", "tb_host",
+                    str(bench), str(ROOT / "benches/tone_host.sv"), str(ROOT / "rtl/efb_modulator.sv")],
+                   check=True, capture_output=True)
+    run = subprocess.run([str(folder / "obj" / "tb_host")], check=True, capture_output=True, text=True)
+    code_words = [int(line.split()[1], 16) for line in run.stdout.splitlines() if line.startswith("code ")]
+    assert len(code_words) == edges
+    return np.array([0] * 8 + [code for word in code_words for code in unpack_codes(word)])
+
+
+def test_host_and_modulator_give_the_expected_lag(tmp_path):
+    samples = tone.SAMPLES_NEEDED - tone.EXPECTED_LAG
+    edges = (tone.SAMPLES_NEEDED + 7) // 8
+    stream = host_output_stream(tmp_path, edges)
+    codes = modulate(host_samples())
+    print(f"host: {edges} clk_word edges, first host sample at output sample {tone.EXPECTED_LAG}")
+    assert np.array_equal(stream[tone.EXPECTED_LAG:tone.EXPECTED_LAG + samples], codes[:samples])
+    assert not np.any(stream[8:tone.EXPECTED_LAG])
+    for offset in (-8, 8):
+        shifted = stream[tone.EXPECTED_LAG + offset:tone.EXPECTED_LAG + offset + samples]
+        assert not np.array_equal(shifted, codes[:samples])
+
+
+def test_host_holds_enough_words():
+    assert tone_words.WORD_COUNT * 8 >= tone.SAMPLES_NEEDED - tone.EXPECTED_LAG

@@ -10,6 +10,8 @@ import time
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 THREADS = 4
+VIOLATION_COUNTS = ("antenna_violations", "max_slew_violations", "max_cap_violations",
+                    "max_fanout_violations")
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -75,6 +77,22 @@ def route_violations(logs, reports):
     return count
 
 
+def check_constraints(text, log_path, corner):
+    """Fails on any warning of check_setup, unconstrained endpoints first."""
+    section = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.MULTILINE | re.DOTALL)
+    if not section:
+        fail(f"no check_setup section in {log_path}")
+    report = section.group(1)
+    unconstrained = re.search(r"There (?:are|is) (\d+) unconstrained endpoints?", report)
+    if unconstrained:
+        fail(f"check_setup finds {unconstrained.group(1)} unconstrained endpoints at {corner}, log in {log_path}")
+    warnings = [line for line in report.splitlines()
+                if re.match(r"\[?(warning|error)", line, re.IGNORECASE)]
+    if warnings:
+        fail(f"check_setup at {corner}: {warnings[0]} ({len(warnings)} warnings), log in {log_path}")
+    print(f"flow: check_setup at {corner} finds no unconstrained endpoint and no warning", flush=True)
+
+
 def corner_timing(work, results, corner):
     """Worst setup and hold slack with one Liberty corner loaded."""
     liberty = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib", LIBERTY[corner])
@@ -94,8 +112,10 @@ def corner_timing(work, results, corner):
     if status != 0:
         fail(f"timing at {corner} exited with {status}, log in {log_path}")
 
+    check_constraints(text, log_path, corner)
+
     figures = {}
-    for name in ("setup_slack", "hold_slack", "cell_count", "core_area_um2"):
+    for name in ("setup_slack", "hold_slack", "cell_count", "core_area_um2") + VIOLATION_COUNTS:
         found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
         if len(found) != 1:
             fail(f"no single {name} in {log_path}")
@@ -142,11 +162,16 @@ def main():
         print(f"flow: timing the routed design at {corner} alone", flush=True)
         timing[corner] = corner_timing(work, results, corner)
         print(f"flow: {corner} worst setup path {timing[corner]['worst_setup_path']}", flush=True)
+        print("flow: " + ", ".join(f"{name} {timing[corner][name]:.0f}" for name in VIOLATION_COUNTS)
+              + f" at {corner}", flush=True)
 
     print(f"route_violations = {violations}")
     for corner in ("slow", "fast"):
         print(f"setup_slack_{corner}_ns = {timing[corner]['setup_slack']:.3f}")
         print(f"hold_slack_{corner}_ns = {timing[corner]['hold_slack']:.3f}")
+    for name in VIOLATION_COUNTS:
+        counts = [timing[corner][name] for corner in ("slow", "fast")]
+        print(f"{name} = {max(counts):.0f}")
     print(f"flow_minutes = {minutes:.1f}")
     print(f"cell_count = {timing['slow']['cell_count']:.0f}")
     print(f"core_area_um2 = {timing['slow']['core_area_um2']:.0f}")

@@ -10,7 +10,9 @@ set_propagated_clock [all_clocks]
 
 # Check the annotation and the constraints
 report_parasitic_annotation -report_unannotated
+puts "check_setup begin"
 check_setup -verbose
+puts "check_setup end"
 
 # Report the worst paths
 report_checks -path_delay max -format full_clock_expanded -digits 3 -group_path_count 3
@@ -38,6 +40,14 @@ foreach {check delay} {setup max hold min} {
 }
 puts [format "setup_slack = %.4f" [worst_slack -max]]
 puts [format "hold_slack = %.4f" [worst_slack -min]]
+
+# Count the electrical and antenna violations
+# The fanout count needs the limit checks that report_check_types sets up first.
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts [format "max_slew_violations = %d" [sta::max_slew_violation_count]]
+puts [format "max_cap_violations = %d" [sta::max_capacitance_violation_count]]
+puts [format "max_fanout_violations = %d" [sta::max_fanout_violation_count]]
+puts [format "antenna_violations = %d" [check_antennas]]
 
 # Count the cells that have timing, and the core
 set block [ord::get_db_block]

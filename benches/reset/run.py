@@ -9,7 +9,26 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import reference as ref  # noqa: E402
+
 SOURCES = [os.path.join(ROOT, "rtl", "efb_modulator.sv")]
+START_WORDS = 4
+
+
+def write_start_words(build):
+    """First words after a release and their codes from the serial reference."""
+    samples = [int(v) for v in ref.tone(START_WORDS * ref.SAMPLES_PER_WORD, 5)]
+    codes = ref.modulate(samples)
+    words_file = os.path.join(build, "start_x.hex")
+    codes_file = os.path.join(build, "start_code.hex")
+    with open(words_file, "w") as words, open(codes_file, "w") as expected:
+        for w in range(START_WORDS):
+            block = slice(w * ref.SAMPLES_PER_WORD, (w + 1) * ref.SAMPLES_PER_WORD)
+            words.write(f"{ref.pack_word(samples[block]):024x}\n")
+            packed = sum(int(c) << (4 * k) for k, c in enumerate(codes[block]))
+            expected.write(f"{packed:08x}\n")
+    return words_file, codes_file
 
 
 def main():
@@ -30,19 +49,26 @@ def main():
     if r.returncode != 0:
         print("reset-bench: BUILD FAILED")
         return 2
-    r = subprocess.run(["vvp", "-n", sim], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+    words_file, codes_file = write_start_words(BUILD)
+    r = subprocess.run(["vvp", "-n", sim, f"+start_x={words_file}", f"+start_code={codes_file}"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                        text=True)
     out = r.stdout
     for line in out.splitlines():
-        if not line.startswith("unknown_outputs"):
+        if not line.startswith(("unknown_outputs", "start_errors")):
             print("reset-bench:", line)
     m = re.search(r"^unknown_outputs = (\d+)$", out, re.M)
+    start = re.search(r"^start_errors = (\d+)$", out, re.M)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"reset-bench: cpu build+sim {ru.ru_utime + ru.ru_stime:.2f} s")
-    if r.returncode != 0 or not m:
+    if r.returncode != 0 or not m or not start:
         print("reset-bench: SIMULATION FAILED or no figure")
         return 3
     print(f"unknown_outputs = {m.group(1)}")
+    print(f"start_errors = {start.group(1)}")
+    if int(start.group(1)) > 0:
+        print(f"reset-bench: {start.group(1)} words off the expected start, the first word "
+              "must be taken on the third clk_word edge after the release")
+        return 1
     return 0
 
 

@@ -17,6 +17,7 @@ import reference as ref  # noqa: E402
 SOURCES = [os.path.join(ROOT, "rtl", "efb_modulator.sv")]
 SEED = 20240611
 RANDOM_SAMPLES = 4096
+CLAMP_RUN = 512
 
 
 def v_targets(count, targets, rng):
@@ -47,6 +48,15 @@ def segments():
                  v_targets(64, [127, 128, 128, 127, 127, 127, 128, 128], rng), False))
     segs.append(("v_mod256_127", True, v_targets(32, [127], rng), False))
     segs.append(("v_mod256_128", True, v_targets(32, [128], rng), False))
+    # Run DC at each edge of the input clamp and just beyond it, then alternate the rails
+    for level in (ref.INPUT_MAX, ref.INPUT_MAX + 1, ref.INPUT_MIN, ref.INPUT_MIN - 1):
+        segs.append((f"dc_{level}", True, [level] * CLAMP_RUN, False))
+    segs.append(("rails_at_clamp", True, [ref.INPUT_MAX, ref.INPUT_MIN] * (CLAMP_RUN // 2), False))
+    segs.append(("rails_past_clamp", True,
+                 [ref.INPUT_MAX + 1, ref.INPUT_MIN - 1] * (CLAMP_RUN // 2), False))
+    segs.append(("rails_mixed", True,
+                 [ref.INPUT_MAX, ref.INPUT_MIN - 1, ref.INPUT_MAX + 1, ref.INPUT_MIN] * (CLAMP_RUN // 4),
+                 False))
     clamp_tone = [2047] * 16 + [int(v) for v in ref.tone(256, 3, amplitude=1024)]
     segs.append(("clamp2047_tone", True, clamp_tone, False))
     rand = [int(v) for v in rng.integers(-2048, 2048, RANDOM_SAMPLES)]

@@ -2,7 +2,9 @@
 // Reads a stimulus file (argv[1]) with one command a line:
 //   R                       reset: rst_n low for 3 clk_word periods (x = 0), then release
 //   W <xhex24> <codehex8>   drive one word x[95:0]; <codehex8> is the expected code word
-// The codes of the word sampled at edge w are read after edge w+3 (LATENCY = 3).
+// After a release the modulator ignores the words on its first two clk_word edges and
+// takes its first word on the third (IGNORED_EDGES = 2). The codes of the word sampled
+// at edge w are read after edge w+3 (LATENCY = 3).
 // Writes one line "<index> <codehex8>" per word to argv[2] and checks each code
 // against the expected one (self-checking); prints a summary, exit 1 on mismatch.
 #include <cstdio>
@@ -15,6 +17,7 @@
 #include "Vefb_modulator.h"
 
 static const int LATENCY = 3;
+static const int IGNORED_EDGES = 2;
 
 struct Word { bool reset; uint32_t x[3]; uint32_t expect; };
 
@@ -51,6 +54,7 @@ int main(int argc, char **argv) {
   };
   auto setx = [&](const uint32_t *x) { for (int i = 0; i < 3; i++) dut->x[i] = x[i]; };
   const uint32_t zero[3] = {0, 0, 0};
+  const uint32_t ignored[3] = {0xff7ff7ff, 0xf7ff7ff7, 0x7ff7ff7f};
 
   dut->clk_word = 0; dut->rst_n = 1; setx(zero); dut->eval();
   long words = 0, bad = 0;
@@ -76,6 +80,9 @@ int main(int argc, char **argv) {
       dut->clk_word = 0; dut->eval(); ctx->timeInc(2);
       dut->rst_n = 1; dut->eval(); ctx->timeInc(2);
       if (dut->code != 0) { std::fprintf(stderr, "code not 0 after reset\n"); bad++; }
+      // drive full-scale words that a modulator taking them too early would turn into codes
+      for (int i = 0; i < IGNORED_EDGES; i++) { setx(ignored); tick(); }
+      if (dut->code != 0) { std::fprintf(stderr, "code not 0 before the first word\n"); bad++; }
       std::fprintf(fo, "R\n");
       continue;
     }

@@ -1,14 +1,17 @@
 # Modulator constraints at 100 MHz
 
-# Serializer timing, ns (from the transistor serializer, doc/modulator.md)
+# Serializer timing, ns (benches/digital_probe.py on the transistor serializer, doc/modulator.md)
 # d_word is E0 to clk_word, latch_close the load enable's fall after its clk edge, and
 # latch_setup the latch's transparent d to q delay, each the worst of the four corners
-# for the check that it enters: the latest clk_word and the earliest close for setup,
-# the earliest clk_word and the latest close for hold.
-set d_word_max      0.37
+# for the check that it enters, rounded outward to 10 ps: the latest clk_word and the
+# earliest close for setup, the earliest clk_word and the latest close for hold.
+# latch_setup stays at 0.39 ns, above the probe's slowest latch (0.16 ns at ss_cold),
+# because the transparent delay of two probed latches stands in for a setup time that
+# no bench measures.
+set d_word_max      0.38
 set d_word_min      0.16
-set latch_close_min 0.41
-set latch_close_max 0.97
+set latch_close_min 0.40
+set latch_close_max 0.98
 set latch_setup     0.39
 set latch_hold      0.10
 
@@ -36,10 +39,22 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Inputs from the host
-set host_inputs [get_ports {x[*] rst_n}]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X $host_inputs
+set host_inputs [get_ports {x[*]}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {x[*] rst_n}]
 set_input_delay -clock clk_word -max [expr {$host_clock_to_q_slow + $host_wire}] $host_inputs
 set_input_delay -clock clk_word -min $host_clock_to_q_fast $host_inputs
+
+# Reset release
+# clk_word stands still while rst_n is low and first rises on the clk edge after the release.
+# The host releases rst_n from its register on clk, so the release reaches this port one clk
+# period before E0, plus that register's clock-to-Q, and the port sees E0 d_word later. Only
+# the reset synchronizer's two flops take rst_n. No clk_word edge comes before the release,
+# so the removal check, taken against the previous edge of the periodic clock, has no
+# physical edge behind it and is met by a wide margin.
+set reset_release_max [expr {$word_period - $clk_period + $host_clock_to_q_slow + $host_wire - $d_word_min}]
+set reset_release_min [expr {$word_period - $clk_period + $host_clock_to_q_fast - $d_word_max}]
+set_input_delay -clock clk_word -max $reset_release_max [get_ports rst_n]
+set_input_delay -clock clk_word -min $reset_release_min [get_ports rst_n]
 
 # Outputs to the serializer latches
 # A word launched on a clk_word edge at this port must reach samples 0-3 before the latches

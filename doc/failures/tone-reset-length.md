@@ -8,3 +8,4 @@ The Johnson counter is cleared by shifting zeros through its four stages, so rst
 
 ## Fix
 The bench releases rst_n at 6.5 ns, after five clk edges, and the lag check in the tone bench now holds at 32.
+The reset synchronizer added later moves the expected lag to 48, two words more.
