@@ -14,10 +14,10 @@ xbdata d din vddd 0 sg13g2_buf_1
 
 * unit 0 driven, the other fourteen parked on outn
 xdrv clk d sw swb vddd vdda 0 switch_driver
-xbias iref vbn vbc vdda 0 bias_mirror
+xbias iref vbn vbc ref vdda 0 bias_mirror
 xarr sw 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + swb park park park park park park park park park park park park park park
-+ outp outn vbn vbc 0 unit_array
++ outp outn vbn vbc iref ref 0 unit_array
 xterm outp outn vdda 0 termination
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u

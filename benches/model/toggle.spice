@@ -28,10 +28,10 @@ vparkmidb parkmidb 0 pwl(%BACKGROUND_COMPLEMENT%)
 xdrv0 clk d sw0 swb0 vddd vdda 0 switch_driver
 xdrv13 clk dgroup sw13 swb13 vddd vdda 0 switch_driver
 xdrv14 clk dgroup sw14 swb14 vddd vdda 0 switch_driver
-xbias iref vbn vbc vdda 0 bias_mirror
+xbias iref vbn vbc ref vdda 0 bias_mirror
 xarr sw0 parkon parkon parkmid parkmid parkmid parkmid parkmid parkmid parkmid parkmid parkmid parkmid sw13 sw14
 + swb0 0 0 parkmidb parkmidb parkmidb parkmidb parkmidb parkmidb parkmidb parkmidb parkmidb parkmidb swb13 swb14
-+ outp outn vbn vbc 0 unit_array
++ outp outn vbn vbc iref ref 0 unit_array
 xterm outp outn vdda 0 termination
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
