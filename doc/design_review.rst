@@ -107,3 +107,43 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - The sidebands came from the switch gate's high level, which followed vddd and moved every tail, so the unit currents were amplitude modulated. With the output stage on vdda the tails no longer see vddd.
      - Row supply_sideband on ``supply_tone`` (largest in-band spur other than 25 MHz, at most -56 dBFS) at every corner. In the whole sign-off run it read -72.5 dBFS at tt and -65.5 dBFS at ss_cold, where the delay of the flip-flop on vddd still leaves sidebands 59.5 dB below the tone. The comparison runs, with the output stage moved back to vddd in the same circuit, are in doc/runs.md.
+   * - R4-1
+     - outp and outn were 0.6 um Metal4 carrying up to 6.1 mA, the outn twist one via4 carrying about 3.2 mA, and the cascode and switch links single vias. With wire resistance outn sat 108 mV low at the far switch drain, and switch_margin read code 15 only, at the pin.
+     - serious
+     - outp and outn are 5 um TopMetal1 bands twisted at the centre, outn crossing under outp in a Metal5 bridge with 30 TopVia1 a side, both pins at the twist. Every drain reaches its band through via columns, a Metal5 plate and 8 TopVia1. layout/unit_array.py sizes each part to "SG13G2 Process Specification" Rev. 1.2, Section 2.15, stops the build if one is over its limit, and prints each rail's drop from its drawn squares and vias.
+     - ``switch_margin`` runs codes 15 and 0 and reads the far switch drain of each output as its pin less the computed drop (build/layout/unit_array_drops.spice), rows switch_headroom and its supply cases at every corner. The rail table is in doc/runs.md.
+   * - R4-2
+     - vbn was made against the bias mirror's ground while the sources sat on the array's rails, about 1% of current a mV, so the unit current fell to 354 uA with wire resistance.
+     - serious
+     - The mirror's reference source is one segment drawn in a free cell of the 8x8 matrix, next to its centre, on the array's own vss (ports iref and ref of unit_array). vss is a mesh of 11 rails fed at both ends through via2 pads into straps of four metals.
+     - Row unit_current on the extraction at every corner, with the planted faults half_mirror_ratio (reference drawn and netlisted at half its length) and iref_open. The ground under the reference and every unit is in the gradient table of doc/runs.md.
+   * - R4-3
+     - Each matrix rail joined vss through one via1 and vss left through one 0.6 um strap, a systematic unit sigma of 1.13% from the ground gradient, and the pairing matched r2 but not x2, y2 and xy.
+     - serious
+     - Every unit holds one cell at each row distance and each column distance from the centre, so x, y, x2 and y2 are equal for every unit, and the xy spread is the smallest such a plan allows. The script asserts the rule.
+     - layout/unit_array.py prints each unit's error under a linear gradient of 1%/mm, a bowl and a saddle of 1%/mm2 and the drawn ground. The worst is 0.039% (doc/runs.md). ``signoff run signoff/unit_array.toml`` checks drc, lvs and unit_sigma_drawn.
+   * - R4-4
+     - At ss_hot sw and swb crossed at 67% of the supply, the tail fell from 0.486 to 0.324 V and the cascode entered triode on every transition, and vbc was kicked 23 mV for 1.9 ns.
+     - moderate
+     - Not fixed. The vbc capacitor grew from 1 to 6 pF. A make-before-break output stage met both rows but moved the ss_cold output half a sample late, so the tone bench aligned at lag 49, and it was not kept (doc/failures/switch-crossing-tail-dip.md).
+     - Rows tail_dip (at most 30 mV, the cascode_headroom margin) and vbc_kick (at most 10 mV) on ``step``, code 0 to 8 and back, at every corner, both in signoff/pending with their figures.
+   * - R4-5
+     - rst_n recovery was timed against a host edge 0.63 ns after clk_word, while clk_word rises on the first clk edge after release. Against that edge 503 of 504 flops missed recovery at slow.
+     - serious
+     - A two-flop synchronizer on clk_word (asynchronous assert, synchronous release) inside the modulator. rst_n is timed against the real first clk_word edge, released from a host register on clk (doc/modulator.md, Port timing). The modulator takes its first word on the third clk_word edge, so host sample n appears as output sample n + 48.
+     - ``reset`` bench releases rst_n 1.25 ns and 0.78 ns before the first clk_word edge with x unknown on the first two edges, and fails on an unknown code bit or any word off the reference (start_errors). The ``flow`` bench times rst_n recovery after routing. The tone benches' lag check and tests/test_tone_bench.py hold the lag at 48.
+   * - R4-6
+     - The rtl bench drove 1184 and -1185 never, so moving both clamp thresholds by one code passed. The flow bench read nothing from check_setup, and antenna and electrical violations were not figures.
+     - moderate
+     - Directed segments in the rtl bench: 512-sample DC runs at 1183, 1184, -1184 and -1185 and three alternating-rail segments. The flow bench fails on any check_setup warning, unconstrained endpoints included, and prints the larger count of its slow and fast corners for antenna, max slew, max capacitance and max fanout.
+     - Rows rtl_bit_exact (each clamp threshold moved by one code gave 386 to 412 mismatches in a run outside CI), antenna_violations, max_slew_violations, max_cap_violations and max_fanout_violations at 0.
+   * - R4-7
+     - The SDC let code change up to E0 + 7.52 and E0 + 8.77 ns while the digital bench changed it from E0 + 0.3 to E0 + 5.0 ns, and the port timing table came from an uncommitted bench copy.
+     - moderate
+     - benches/digital_probe.py measures d_word, the two load enables and the latch delay at the four corners. The digital bench changes code at the SDC's limits, 0.17 ns before E0 and at E0 + 7.51 and E0 + 8.76 ns.
+     - ``digital`` bench rows serializer_patterns and decode_delay at every corner. The probe's table is in doc/modulator.md.
+   * - R4-11
+     - setup_slack_slow missed in three recorded loop designs and two further trial structures.
+     - moderate
+     - None in sg13g2_stdcell. The library has no full adder or xor3 and xor2 only at drive 1, so a carry-save level is two xor2 cells of 0.25 to 0.65 ns (doc/failures/modulator-loop-word-start.md).
+     - setup_slack_slow carries out_of_reach in the locked limits and stays in signoff/pending, printed as unmet with its figure from the ``flow`` bench.

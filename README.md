@@ -18,7 +18,7 @@ kernelsteer is a 4-bit noise-shaped current-steering transmit DAC for the baseba
 
 ## Design
 
-The modulator (rtl/efb_modulator.sv, doc/modulator.md) is the block form of the error-feedback loop of "A Time-Interleaved ΔΣ-DAC Architecture Clocked at the Nyquist Rate" (J. Pham and A. Chan Carusone, IEEE Transactions on Circuits and Systems II, 2008), Section IV-B, with the filtered error rounded up as documented in doc/modulator.md. Inside a word each error is summed carry-save, and the previous sample's top five bits pick those of the next among precomputed candidates, so the eight quantizations on the loop cost a borrow and a two-level pick each. Its code output is a register. The serializer divides clk by 8 from reset with a Johnson counter, and clk_word rises on the first clk edge after rst_n is released. It loads samples 0 to 3 into static latches on the sixth clk edge after clk_word rises and samples 4 to 7 on the seventh, and sends them out through a transmission-gate multiplexer and a flip-flop per bit. A two-level decoder turns b into 15 thermometer lines.
+The modulator (rtl/efb_modulator.sv, doc/modulator.md) is the block form of the error-feedback loop of "A Time-Interleaved ΔΣ-DAC Architecture Clocked at the Nyquist Rate" (J. Pham and A. Chan Carusone, IEEE Transactions on Circuits and Systems II, 2008), Section IV-B, with the filtered error rounded up as documented in doc/modulator.md. Inside a word each error is summed carry-save, and the previous sample's top five bits pick those of the next among precomputed candidates, so the eight quantizations on the loop cost a borrow and a two-level pick each. Its code output is a register. The serializer divides clk by 8 from reset with a Johnson counter, and clk_word rises on the first clk edge after rst_n is released, and the modulator's registers leave reset through a two-flop synchronizer on clk_word. It loads samples 0 to 3 into static latches on the sixth clk edge after clk_word rises and samples 4 to 7 on the seventh, and sends them out through a transmission-gate multiplexer and a flip-flop per bit. A two-level decoder turns b into 15 thermometer lines.
 
 Each switch driver retimes its line with a static flip-flop, as in Section V and Fig. 6 of the same paper. The true path has two inverters and the complement path a transmission gate and an inverter, and a cross-coupled pair holds the crossing high. The driver was sized so that up and down steps reach the output at the same time, because any difference turns the shaped noise into in-band error (doc/failures/driver-delay-asymmetry.md). The flip-flop and first stages run from vddd, while the output stage and the cross-coupled pair run from vdda. The switch gate's high level then follows the supply of the termination, so the switch stays saturated with the two supplies apart and ripple on vddd does not reach the unit tails (doc/failures/switch-headroom-split-supplies.md). Each unit cell has an 80u/1.2u source drawn as four segments, a 100u/0.2u cascode and a 40u/0.13u switch pair, biased by a cascoded mirror from the 100 uA reference. The termination is 50 ohm of rppd per side to vdda.
 
@@ -31,11 +31,11 @@ Each switch driver retimes its line with a static flip-flop, as in Section V and
 | bias_mirror | circuit/bias_mirror.spice | 6, with an rppd and two MIM capacitors |
 | termination | circuit/termination.spice | 2 rppd resistors |
 
-The output sample is the mean of v(outn) - v(outp) over one clock period from the retiming edge, which rises by 40 mV for each unit. A code c turns on units 0 to c-1 toward outp. Host sample n appears as output sample n + 32, counting clk edges from the release of rst_n.
+The output sample is the mean of v(outn) - v(outp) over one clock period from the retiming edge, which rises by 40 mV for each unit. A code c turns on units 0 to c-1 toward outp. The modulator ignores x on the first two rising edges of clk_word after rst_n is released and takes its first word on the third, so host sample n appears as output sample n + 48, counting clk edges from the release of rst_n.
 
 ## Array layout
 
-The unit array is drawn by `layout/unit_array.py` from the kit's PCells, and `make layout` writes `build/layout/unit_array.gds`. The 60 source segments sit in an 8x8 matrix inside a ring of 36 dummy segments, and the four corners of the matrix are dummies too. Each unit takes two cells in the lower half of the matrix and their mirror images through the centre, so every unit is centred on the matrix centre, and far cells are paired with near ones to balance a quadratic gradient as well. The thermometer order alternates between the two ends of that ranking, so a residual error changes sign from code to code instead of building up. The cascodes and switch pairs are placed in two rows above the matrix with a dummy at each end, and outp and outn run as a twisted pair of equal length. The nets src0 to src14 and tail0 to tail14 are labelled in the top cell, because the benches probe them and the extraction renumbers every device.
+The unit array is drawn by `layout/unit_array.py` from the kit's PCells, and `make layout` writes `build/layout/unit_array.gds`. The 60 source segments and the mirror's reference segment sit in an 8x8 matrix inside a ring of 36 dummy segments, and three free cells of the matrix are dummies too. Every unit holds one cell at each row distance and each column distance from the centre, so the mean x, y, x2 and y2 of its four cells are equal for every unit, and the thermometer order alternates the sign of the small xy term that is left. The reference segment sits next to the centre on the array's own vss, so vbn is made against the ground that the sources see. The cascodes and switch pairs are placed in two rows above the matrix with a dummy at each end. outp and outn run over the switch row as 5 um TopMetal1 bands twisted at the centre, where outn crosses under outp in Metal5 and both pins are placed. vss is a mesh of Metal1 and Metal2 rails fed at both ends into straps of four metals. Every rail, link and via array is sized to the current densities of "SG13G2 Process Specification" Rev. 1.2, Section 2.15, and the script stops if a part is over its limit and prints each rail's drop and each unit's error under a stated gradient (doc/runs.md). The nets src0 to src14 and tail0 to tail14 are labelled in the top cell, because the benches probe them and the extraction renumbers every device.
 
 ![Unit array layout](doc/unit_array_layout.png)
 

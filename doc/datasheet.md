@@ -27,7 +27,7 @@ The serializer divides clk by 8 and returns clk_word, which clocks the modulator
 | x[95:0] | input | host, clk_word | Sample k in x[12k+11:12k], two's complement, k = 0 first in time |
 | clk | input | vddd | 800 MHz conversion clock |
 | clk_word | output | vddd | 100 MHz word clock, clk divided by 8, to the modulator and your host |
-| rst_n | input | vddd and host | Active-low reset of the divider and the modulator |
+| rst_n | input | vddd and host | Active-low reset of the divider and the modulator, released from a register on clk |
 | iref | input | vdda | 100 uA reference current into the bias mirror |
 | outp, outn | output | vdda | Differential current output, terminated on chip by 50 ohm to vdda per side |
 | vdda | supply | | Termination, bias and the switch drivers' output stages, 1.2 V |
@@ -50,7 +50,7 @@ Between the modulator and the back end, code[31:0] carries code k in code[4k+3:4
 
 ## Using it
 
-Hold rst_n low for at least four clk periods with clk running. clk_word rises on the first clk edge after rst_n is released, and the modulator takes a word on every rising edge of clk_word. Host sample n appears as output sample n + 32, counted in clk periods from the release of rst_n. An output sample is the mean of v(outn) - v(outp) over one clk period from the retiming edge, and each unit adds 40 mV to it.
+Hold rst_n low for at least four clk periods with clk running, and release it from a register clocked by clk. clk_word rises on the first clk edge after rst_n is released. The modulator ignores x on the first two rising edges of clk_word and takes a word on every rising edge from the third on. Host sample n, counted from that first word, appears as output sample n + 48, counted in clk periods from the release of rst_n. An output sample is the mean of v(outn) - v(outp) over one clk period from the retiming edge, and each unit adds 40 mV to it.
 
 The input is clamped to [-1184, 1183] codes. Full scale (0 dBFS) is a sine of 2048 codes, 8 units or 320 mV peak differential, so the clamp sits at -4.8 dBFS and a -6 dBFS tone passes unclamped. doc/modulator.md describes the loop, its rounding rule and the timing between the modulator and the serializer.
 

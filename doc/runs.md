@@ -9,8 +9,8 @@ Each bench was run alone with `signoff sim signoff/kernelsteer.toml BENCH --corn
 | Bench | Runs at tt | CPU minutes | Notes |
 |---|---|---|---|
 | array_match | 21 | 0.78 | 16 operating points a run, gates driven through the drivers' output inverter |
-| switch_margin | 63 | 3.9 | 1.5 ns transient a run, 20 samples at each of three supply cases |
-| step | 1 | 0.69 | 15 ns transient |
+| switch_margin | 63 | 8.3 | a 1.5 ns transient at code 15 and a 2.5 ns one at code 0 a run, 20 samples at each of three supply cases |
+| step | 1 | 1.1 | 21.3 ns transient, code 0 to 8 and back |
 | unit_toggle | 21 | 4.6 | 40 ns transient a run, 20 samples for switching_symmetry_mismatch |
 | digital | 1 | 4.0 | 78 ns transient of serializer and decoder |
 | tone | 1 | 15.2 | 256 ns of the whole chain, modulator in d_cosim, trapezoidal, reltol 2e-4 (15.8 in the whole run below), then the model's block runs (about 0.6) |
@@ -196,6 +196,68 @@ Without the supply tone the same circuit reads -90.4 dBFS at 6.25 MHz and 61.5 d
 The tail of a unit still moves with code, because the short switch has a low output resistance. An operating-point run of array_match's circuit with unit 0 on at code 1 and at code 15 (a scratch copy of the deck, extracted array) read a tail shift of 19.8 mV at tt, 22.0 mV at ss_hot and 23.3 mV at ff_hot, and the same within 1.1 mV with vdda at 1.08 V and vddd at 1.32 V. The first circuit read 29 mV with the supplies together and 106 mV with them apart.
 
 
+
+## Unit array rails and gradients
+
+The Magic extraction holds capacitance only, so the resistance of the drawn array is computed by layout/unit_array.py from its drawn widths, squares and via counts, with the maximum sheet and via resistance of "SG13G2 Process Specification" Rev. 1.2, Sections 2.13 and 2.14, and held to the current densities of Section 2.15. The tables below were printed by `make -B layout` on the layout of this revision (build/layout/unit_array_tables.txt). Each current is the worst that the part carries at code 0 or 15 with 400 uA a unit, and the build stops if a part is over its limit.
+
+| Rail | Part | Layer | Width (um) | Squares | Vias | Worst current (mA) | Limit (mA) | Drop (mV) |
+|---|---|---|---|---|---|---|---|---|
+| switch drain | via1 columns | via1 | - | - | 40 | 0.40 | 16.00 | 0.20 |
+| switch drain | via2 columns | via2 | - | - | 40 | 0.40 | 16.00 | 0.20 |
+| switch drain | via3 columns | via3 | - | - | 38 | 0.40 | 15.20 | 0.21 |
+| switch drain | via4 to plate | via4 | - | - | 16 | 0.40 | 6.40 | 0.50 |
+| switch drain | topvia1 to band | topvia1 | - | - | 8 | 0.40 | 11.20 | 0.20 |
+| switch drain | strip run, 3 layers | m2 | 0.26 | 23.3 | - | 0.20 | 0.60 | 0.05 |
+| outp | band, left half | tm1 | 5.00 | 11.1 | - | 3.20 | 75.00 | 0.39 |
+| outp | jog, left half | tm1 | 2.00 | 1.7 | - | 3.20 | 30.00 | 0.11 |
+| outp | band, right half | tm1 | 5.00 | 10.2 | - | 2.80 | 75.00 | 0.33 |
+| outp | jog, right half | tm1 | 2.00 | 1.7 | - | 2.80 | 30.00 | 0.10 |
+| outn | band, left half | tm1 | 5.00 | 9.1 | - | 2.80 | 75.00 | 0.27 |
+| outn | topvia1 array, left | topvia1 | - | - | 30 | 2.80 | 42.00 | 0.37 |
+| outn | bridge run, left | m5 | 5.80 | 1.2 | - | 2.80 | 11.60 | 0.34 |
+| outn | bridge drop, left | m5 | 3.94 | 0.9 | - | 2.80 | 7.88 | 0.25 |
+| outn | band, right half | tm1 | 5.00 | 9.9 | - | 2.80 | 75.00 | 0.32 |
+| outn | topvia1 array, right | topvia1 | - | - | 30 | 2.80 | 42.00 | 0.37 |
+| outn | bridge run, right | m5 | 6.50 | 0.7 | - | 3.20 | 13.00 | 0.23 |
+| outn | bridge drop, right | m5 | 3.94 | 0.9 | - | 3.20 | 7.88 | 0.28 |
+| vss | rail, Metal1 and Metal2 | m1 | 1.00 | 26.3 | - | 0.40 | 1.00 | 0.38 |
+| vss | rail into strap | via2 | - | - | 138 | 0.40 | 55.20 | 0.21 |
+| vss | strap, 4 layers, each half | m3 | 3.00 | 22.6 | - | 1.49 | 6.00 | 0.16 |
+| source link | cascode source stack | via1 | - | - | 36 | 0.40 | 14.40 | 0.89 |
+| source link | Metal5 riser, longest | m5 | 1.60 | 18.8 | - | 0.40 | 3.20 | 0.77 |
+| source link | riser into bus | via4 | - | - | 18 | 0.40 | 7.20 | 0.44 |
+| source link | bus, worst unit | m4 | 1.40 | - | - | 0.40 | 2.80 | 1.53 |
+| source link | drain track, worst | m3 | 0.26 | - | 6 | 0.10 | 0.60 | 3.76 |
+| tail link | switch source strips | via1 | - | - | 60 | 0.40 | 24.00 | 0.13 |
+| tail link | Metal2 bar | m2 | 0.46 | 4.8 | - | 0.40 | 0.92 | 0.20 |
+| tail link | Metal2 riser | m2 | 0.60 | 12.2 | - | 0.40 | 1.20 | 0.50 |
+| tail link | drain collector | m2 | 0.80 | 2.9 | - | 0.20 | 1.60 | 0.06 |
+| tail link | cascode drain vias | via1 | - | - | 10 | 0.40 | 4.00 | 0.80 |
+
+The drop from each pin to its farthest device, summed along the worst path, is outp 1.86 mV, outn 2.59 mV, vss 0.75 mV, source_link 7.38 mV, tail_link 1.69 mV. switch_margin takes the far switch drains of outp and outn as their pin less these drops (build/layout/unit_array_drops.spice), and the source and tail margins less the link drops. The source link is one unit's own path, not a shared rail, and most of its 7.38 mV is its 0.26 um drain track, whose width the column pitch sets.
+
+The systematic error of each unit below is computed from the drawn placement under a linear gradient of 1%/mm of unit current in the worst direction, a bowl and a saddle of 1%/mm2 about the centre, and the drawn ground at 1%/mV of source voltage. Every unit holds one cell at each row distance and each column distance from the centre, so its mean x, y, x2 and y2 are equal and only xy differs.
+
+| Unit | x (um) | y (um) | x2 (um2) | y2 (um2) | xy (um2) | Linear (%) | Bowl (%) | Saddle (%) | Ground (%) | Total (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.00 | 0.00 | 131.2 | 794.3 | 30.7 | 0.00000 | 0.00000 | 0.00003 | -0.02127 | -0.02124 |
+| 1 | 0.00 | 0.00 | 131.2 | 794.3 | -30.7 | 0.00000 | 0.00000 | -0.00003 | 0.01878 | 0.01875 |
+| 2 | 0.00 | 0.00 | 131.2 | 794.3 | -30.7 | 0.00000 | 0.00000 | -0.00003 | -0.02072 | -0.02075 |
+| 3 | 0.00 | 0.00 | 131.2 | 794.3 | 61.5 | 0.00000 | 0.00000 | 0.00006 | 0.03920 | 0.03926 |
+| 4 | 0.00 | 0.00 | 131.2 | 794.3 | -61.5 | 0.00000 | 0.00000 | -0.00007 | -0.02078 | -0.02085 |
+| 5 | 0.00 | 0.00 | 131.2 | 794.3 | 61.5 | 0.00000 | 0.00000 | 0.00006 | -0.02120 | -0.02115 |
+| 6 | 0.00 | 0.00 | 131.2 | 794.3 | -61.5 | 0.00000 | 0.00000 | -0.00007 | 0.03606 | 0.03599 |
+| 7 | 0.00 | 0.00 | 131.2 | 794.3 | -61.5 | 0.00000 | 0.00000 | -0.00007 | 0.01508 | 0.01502 |
+| 8 | 0.00 | 0.00 | 131.2 | 794.3 | 153.8 | 0.00000 | 0.00000 | 0.00015 | 0.01185 | 0.01200 |
+| 9 | 0.00 | 0.00 | 131.2 | 794.3 | -153.8 | 0.00000 | 0.00000 | -0.00016 | -0.02101 | -0.02116 |
+| 10 | 0.00 | 0.00 | 131.2 | 794.3 | 153.8 | 0.00000 | 0.00000 | 0.00015 | -0.02098 | -0.02083 |
+| 11 | 0.00 | 0.00 | 131.2 | 794.3 | -184.5 | 0.00000 | 0.00000 | -0.00019 | 0.03143 | 0.03124 |
+| 12 | 0.00 | 0.00 | 131.2 | 794.3 | 184.5 | 0.00000 | 0.00000 | 0.00018 | -0.02092 | -0.02073 |
+| 13 | 0.00 | 0.00 | 131.2 | 794.3 | -184.5 | 0.00000 | 0.00000 | -0.00019 | -0.02107 | -0.02126 |
+| 14 | 0.00 | 0.00 | 131.2 | 794.3 | 184.5 | 0.00000 | 0.00000 | 0.00018 | 0.01555 | 0.01573 |
+
+The worst unit error is 0.039%. The mean unit sits +0.024% from the reference segment, which has 0.633 mV of drawn ground under it.
 
 ## Whole sign-off run
 
