@@ -47,48 +47,50 @@ model/dac_model.py is the behavioural model that carries the long records: SFDR 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN for kernelsteer and SIGNOFF PASS for unit_array, 2026-12-23, commit e64dbc7, 53 minutes on 8 cores). In every transistor row the unit array is its extraction (Magic, capacitance only, fingers merged by `make extract`) and every other block is its schematic, with kit devices and estimated wire loads. The logic figures come from the RTL, the modulator's timing from its routed layout and the model's figures from the model, with its parameters from block runs on the extracted array at the same corner and sample. doc/datasheet.md gives the same figures as minimum, typical and maximum, with the curves. A row that gives one figure a corner was run on the nominal die. A row with samples gives the worst of 20 mismatch samples, or their mean where it says so. Rows that are not met or not built yet are in signoff/pending.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN for kernelsteer and SIGNOFF PASS for unit_array, 2026-12-23, commit 984b66e, 45 minutes on 8 cores). In every transistor row the unit array is its extraction (Magic, capacitance only, fingers merged by `make extract`) and every other block is its schematic, with kit devices and estimated wire loads. The logic figures come from the RTL, the modulator's timing from its routed layout and the model's figures from the model, with its parameters from block runs on the extracted array at the same corner and sample. doc/datasheet.md gives the same figures as minimum, typical and maximum, with the curves. A row that gives one figure a corner was run on the nominal die. A row with samples gives the worst of 20 mismatch samples, or their mean where it says so. Rows that are not met or not built yet are in signoff/pending.
 
 A tone record is 128 samples of the low-pass filtered output, computed from 160 converter samples, because the 33-tap filter needs 16 guard samples on each side. Full scale is a sine of 2048 input codes, which is 8 units or 320 mV peak differential at 400 uA and 50 ohm, as the modulator's input defines it. The 15 units swing at most 7.5 units about mid-scale, so against the converter's own largest sine every dBFS figure here would read 0.56 dB higher. Spurs are referred to the measured tone and its known -6 dBFS level.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist, bench |
 |---|---|---|---|---|---|---|
-| Unit current sigma, mean of 20 samples (%) | <= 0.8 | 0.407 | 0.482 | 0.346 | 0.358 | extracted array, array_match |
+| Unit current sigma, mean of 20 samples (%) | <= 0.8 | 0.379 | 0.445 | 0.323 | 0.336 | extracted array, array_match |
 | Unit current sigma of the array alone, mean of 20 samples (%) | <= 0.8 | 0.389 | 0.472 | 0.323 | 0.331 | extracted array (every finger a device), array_match in signoff/unit_array.toml |
 | Unit current (uA) | 380 to 420 | 402.0 | 398.8 | 400.1 | 406.3 | extracted array, array_match |
-| Source Vds - Vdsat at code 15, worst of 20 samples (mV) | >= 30 | 66.7 | 74.9 | 40.4 | 63.2 | extracted array, switch_margin |
-| Cascode Vds - Vdsat at code 15, worst of 20 samples (mV) | >= 30 | 197.6 | 61.4 | 37.5 | 336.4 | extracted array, switch_margin |
-| Switch Vds - Vdsat at code 15, vddd 20 mV high, worst of 20 samples (mV) | >= 30 | 106.2 | 168.3 | 83.8 | 45.9 | extracted array, switch_margin |
-| The same with vdda 1.08 V and vddd 1.34 V (mV) | >= 30 | 97.7 | 168.3 | 83.8 | **29.0**, pending | extracted array, switch_margin |
-| The same with vdda 1.32 V and vddd 1.10 V (mV) | >= 30 | 114.6 | 184.4 | 100.3 | 45.9 | extracted array, switch_margin |
+| Source Vds - Vdsat at code 15, worst of 20 samples (mV) | >= 30 | 58.9 | 67.1 | 32.8 | 55.5 | extracted array, switch_margin |
+| Cascode Vds - Vdsat at code 15, worst of 20 samples (mV) | >= 30 | 201.2 | 65.4 | 40.3 | 339.2 | extracted array, switch_margin |
+| Switch Vds - Vdsat at code 15, vddd 20 mV high, worst of 20 samples (mV) | >= 30 | 99.7 | 162.0 | 77.2 | 39.4 | extracted array, switch_margin |
+| The same with vdda 1.08 V and vddd 1.34 V (mV) | >= 30 | 91.0 | 162.0 | 77.3 | **22.3**, pending | extracted array, switch_margin |
+| The same with vdda 1.32 V and vddd 1.10 V (mV) | >= 30 | 108.1 | 178.3 | 94.1 | 39.4 | extracted array, switch_margin |
 | outp at code 15 (V) | >= 0.65 | 0.899 | 0.755 | 0.752 | 1.042 | extracted array, switch_margin |
-| Settling to 1/2 LSB, step 0 to 8 (ns) | <= 0.9 | 0.449 | 0.637 | 0.628 | 0.347 | extracted array, step |
-| Toggling unit error (mV) | <= 0.5 | 0.193 | 0.138 | 0.168 | 0.190 | extracted array, unit_toggle |
-| Toggling unit error, mean of 20 samples (mV) | <= 0.5 | 0.191 | 0.184 | | | extracted array, unit_toggle |
+| Settling to 1/2 LSB, step 0 to 8 (ns) | <= 0.9 | 0.478 | 0.662 | 0.650 | 0.375 | extracted array, step |
+| Tail dip after a clock edge, code 0 to 8 and back (mV) | <= 30 | **201.3** | **228.5** | **224.7** | **166.5** | extracted array, step, pending |
+| Kick on vbc after a clock edge (mV) | <= 10 | 8.7 | **14.8** | **13.1** | 7.6 | extracted array, step, pending |
+| Toggling unit error (mV) | <= 0.5 | 0.236 | 0.175 | 0.219 | 0.230 | extracted array, unit_toggle |
+| Toggling unit error, mean of 20 samples (mV) | <= 0.5 | 0.237 | 0.222 |  |  | extracted array, unit_toggle |
 | Serializer and decoder pattern errors | 0 | 0 | 0 | 0 | 0 | schematic, digital |
 | Clock edge to thermometer lines settled (ns) | <= 0.8 | 0.485 | 0.762 | 0.766 | 0.353 | schematic, digital |
 | Tone peak bin error (bins) | 0 | 0 | 0 | 0 | 0 | extracted array, tone |
 | Tone level against -6 dBFS (dB) | -3 to 3 | -0.02 | 0.64 | 0.71 | -0.71 | extracted array, tone |
-| In-band SNDR (dB) | none | 61.95 | 66.69 | 65.90 | 60.30 | extracted array, tone |
-| Largest in-band spur besides the tone and 25 MHz (dBFS) | none | -72.1 | -77.5 | -77.1 | -70.5 | extracted array, tone |
-| 25 MHz supply spur (dBFS) | <= -50 | -82.4 | -88.7 | -82.3 | -79.4 | extracted array, supply_tone |
-| Supply-induced part of the 25 MHz bin (dBFS) | none | -79.4 | -75.9 | -74.1 | -79.4 | extracted array, supply_tone |
+| In-band SNDR (dB) | none | 60.84 | 65.29 | 64.41 | 59.26 | extracted array, tone |
+| Largest in-band spur besides the tone and 25 MHz (dBFS) | none | -71.0 | -76.3 | -75.2 | -69.4 | extracted array, tone |
+| 25 MHz supply spur (dBFS) | <= -50 | -72.9 | -73.5 | -72.4 | -72.4 | extracted array, supply_tone |
+| Supply-induced part of the 25 MHz bin (dBFS) | none | -77.5 | -80.0 | -77.5 | -76.3 | extracted array, supply_tone |
 | Measured ripple on vddd, 25 MHz peak (mV) | 18 to 22 | 20.0 | 20.0 | 20.0 | 20.0 | extracted array, supply_tone |
-| Largest in-band spur besides 25 MHz under the supply tone (dBFS) | <= -56 | -72.5 | -65.5 | -67.1 | -70.6 | extracted array, supply_tone |
-| In-band SNDR under the supply tone (dB) | none | 61.68 | 56.15 | 57.51 | 60.99 | extracted array, supply_tone |
-| Supply power, modulator excluded (mW) | <= 20 | 8.95 | | | | extracted array, tone |
+| Largest in-band spur besides 25 MHz under the supply tone (dBFS) | <= -56 | -69.3 | -65.2 | -66.8 | -69.2 | extracted array, supply_tone |
+| In-band SNDR under the supply tone (dB) | none | 58.19 | 55.64 | 56.69 | 58.18 | extracted array, supply_tone |
+| Supply power, modulator excluded (mW) | <= 20 | 8.95 |  |  |  | extracted array, tone |
 | RTL against the serial reference (mismatches, 4096 random samples) | 0 | 0 | | | | RTL, rtl |
 | Modulator outputs unknown after reset (bits) | 0 | 0 | | | | RTL, reset |
-| In-band SFDR, -6 dBFS, 1 to 50 MHz, worst of 10 samples (dB) | >= 50 | 63.46 | 62.47 | 65.28 | 64.44 | model on the extracted array's block runs, model |
-| Multitone power ratio, worst of 10 samples (dB) | >= 38, stretch | 45.95 | 44.39 | 45.28 | 46.05 | model, model |
-| Multitone power ratio, nominal die (dB) | >= 38 | 48.84 | | | | model, model (project row mtpr_typical) |
-| Model SNDR against the transistors' on the same record (dB) | <= 2 | 0.41 | 0.20 | 0.44 | 1.30 | model and extracted array, tone |
-| Model in-band SNDR of the same record (dB) | none | 62.36 | 66.49 | 66.34 | 61.60 | model, tone |
+| In-band SFDR, -6 dBFS, 1 to 50 MHz, worst of 10 samples (dB) | >= 50 | 61.37 | 61.11 | 62.27 | 61.72 | model on the extracted array's block runs, model |
+| Multitone power ratio, worst of 10 samples (dB) | >= 38, stretch | 45.15 | 46.50 | 46.81 | 44.49 | model, model |
+| Multitone power ratio, nominal die (dB) | >= 38 | 47.63 |  |  |  | model, model (project row mtpr_typical) |
+| Model SNDR against the transistors' on the same record (dB) | <= 2 | 0.18 | 0.27 | 0.26 | 1.11 | model and extracted array, tone |
+| Model in-band SNDR of the same record (dB) | none | 61.02 | 65.02 | 64.67 | 60.37 | model, tone |
 | Modulator routing violations | 0 | 0 | | | | routed modulator, flow |
-| Modulator setup slack, slow and fast Liberty (ns) | >= 0 | **-2.64**, pending, and 4.79 | | | | routed modulator, flow |
-| Modulator hold slack, slow and fast Liberty (ns) | >= 0 | 0.138 and 0.088 | | | | routed modulator, flow |
+| Modulator setup slack, slow and fast Liberty (ns) | >= 0 | **-2.81**, pending, and 0.94 |  |  |  | routed modulator, flow |
+| Modulator hold slack, slow and fast Liberty (ns) | >= 0 | 0.153 and 0.087 |  |  |  | routed modulator, flow |
 
-The drawn array passed DRC and LVS (151 devices, 35 ports) in the same run, with 1359 fF of extracted wiring capacitance on 21,788 um2. The planted faults half_mirror_ratio, iref_open, driver_skew, complement_gate_keeper_size (on the model's mtpr_typical), code_shift_logical (on rtl_bit_exact) and crossed_switch_drains (in the layout) were each caught. The ideal codes of the same tone give 66.4 dB of in-band SNDR. The crossings of the supply, temperature and passive ranges are in doc/runs.md, with the one case that still misses. The spectrum of its tone run at tt is below.
+The drawn array passed DRC and LVS in the same run, on 24,288 um2. The planted faults half_mirror_ratio, iref_open, driver_skew, complement_gate_keeper_size (on the model's mtpr_typical), code_shift_logical (on rtl_bit_exact) and crossed_switch_drains (in the layout) were each caught. The ideal codes of the same tone give 66.4 dB of in-band SNDR. The crossings of the supply, temperature and passive ranges are in doc/runs.md, with the one case that still misses. The spectrum of its tone run at tt is below.
 
 ![Tone spectrum at tt](doc/tone_spectrum_tt.png)
 
@@ -106,7 +108,7 @@ To run the tests, which build the modulator from source, run the unit tests and 
 
     make test
 
-A whole run takes about 55 minutes on 8 cores, most of it the eight full-chain runs and then the OpenROAD flow (doc/runs.md). `make crossings` runs the short benches at the crossings of the ranges, outside CI, and `make layout` and `make extract` draw and extract the unit array. `make sta-loop` times the modulator loop on the slow Liberty corner before placement, `make flow` runs the modulator through the stock OpenROAD flow on its own, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
+A whole run takes about 45 minutes on 8 cores, most of it the eight full-chain runs and then the OpenROAD flow (doc/runs.md). `make crossings` runs the short benches at the crossings of the ranges, outside CI, and `make layout` and `make extract` draw and extract the unit array. `make sta-loop` times the modulator loop on the slow Liberty corner before placement, `make flow` runs the modulator through the stock OpenROAD flow on its own, and `make rtl-bench` and `make reset-bench` run the logic benches on their own.
 
 ## Layout of the repository
 

@@ -68,7 +68,7 @@ Minimum and maximum are taken over the four corners of the specification: tt (1.
 | Termination, each side | | 45.7 | 50.0 | 54.6 | ohm | transistors, model block run (2) |
 | Full-scale output | sine of 8 units at 50 ohm | | 320 | | mV peak differential | design |
 | outp at code 15 | | 0.752 | 0.899 | 1.042 | V | transistors, switch_margin (1) |
-| Settling to 1/2 LSB | step 0 to 8, 1 pF a side | 0.347 | 0.449 | 0.637 | ns | transistors, step (1) |
+| Settling to 1/2 LSB | step 0 to 8, 1 pF a side | 0.375 | 0.478 | 0.662 | ns | transistors, step (1) |
 | In-band SFDR | -6 dBFS, 1 to 50 MHz, nominal die | 76.3 | 76.6 | 78.1 | dB | model (2) |
 | In-band SFDR | -6 dBFS, 1 to 50 MHz, worst of 10 mismatch samples | 62.5 | 63.5 | | dB | model (1) |
 | Multitone power ratio | 127 tones, -18 dBFS total, 25 MHz slot empty, nominal die | 48.2 | 48.8 | 52.9 | dB | model (2) |
@@ -117,7 +117,8 @@ The drawn unit array and the routed modulator:
 
 The following are not met, and signoff/pending lists them:
 
-- The modulator loop does not close at 100 MHz at the slow Liberty corner (slow_1p08V_125C with a 5% derate). The routed block misses setup by 2.64 ns. It meets setup at the fast corner and hold at both, and the typical Liberty corner was not timed.
-- With vdda at 1.08 V and vddd at 1.32 V, fast devices at 85 C leave the switch 29 mV above saturation at code 15 in 2 of 20 mismatch samples, against 30 mV. With the supplies together at 1.08 V the same case keeps 38.3 mV. With fast devices and slow passives at 85 C, outside the corners of the specification, the margin falls to -12.1 mV at 1.08 V (`make crossings`, doc/runs.md).
+- The modulator loop does not close at 100 MHz at the slow Liberty corner (slow_1p08V_125C with a 5% derate). The routed block misses setup by 2.81 ns. It meets setup at the fast corner and hold at both, and the typical Liberty corner was not timed.
+- With vdda at 1.08 V and vddd at 1.32 V, fast devices at 85 C leave the far switch 22 mV above saturation at code 15 in the worst of 20 mismatch samples, with 17 under 30 mV. With the supplies together at 1.08 V the same case keeps 38.3 mV. With fast devices and slow passives at 85 C, outside the corners of the specification, the margin falls to -12.1 mV at 1.08 V (`make crossings`, doc/runs.md).
+- The switch gates cross low enough that the tail of a switching unit falls by 166 to 228 mV in the clock period after a transition, and vbc is kicked by up to 14.8 mV (rows tail_dip and vbc_kick, doc/failures/switch-crossing-tail-dip.md).
 
 The model takes its transition errors from the drivers of units 0, 13 and 14 and applies them to every unit, so it does not model the spread of driver mismatch between units. Its rule for steps of more than three units was chosen by comparing with the transistor SNDR at tt and ss_cold (doc/runs.md).

@@ -9,10 +9,10 @@ Each bench was run alone with `signoff sim signoff/kernelsteer.toml BENCH --corn
 | Bench | Runs at tt | CPU minutes | Notes |
 |---|---|---|---|
 | array_match | 21 | 0.78 | 16 operating points a run, gates driven through the drivers' output inverter |
-| switch_margin | 63 | 8.3 | a 1.5 ns transient at code 15 and a 2.5 ns one at code 0 a run, 20 samples at each of three supply cases |
-| step | 1 | 1.1 | 21.3 ns transient, code 0 to 8 and back |
+| switch_margin | 63 | 6.4 | a 1.5 ns transient at code 15 and a 2.5 ns one at code 0 a run, 20 samples at each of three supply cases |
+| step | 1 | 0.96 | 21.3 ns transient, code 0 to 8 and back |
 | unit_toggle | 21 | 4.6 | 40 ns transient a run, 20 samples for switching_symmetry_mismatch |
-| digital | 1 | 4.0 | 78 ns transient of serializer and decoder |
+| digital | 1 | 3.6 | 78 ns transient of serializer and decoder |
 | tone | 1 | 15.2 | 256 ns of the whole chain, modulator in d_cosim, trapezoidal, reltol 2e-4 (15.8 in the whole run below), then the model's block runs (about 0.6) |
 | supply_tone | 1 | 15.8 | as tone, with 20 mV at 25 MHz on vddd, taken from the whole run below |
 | model | 11 | 9.1 | the array's operating points and a 69 ns toggle transient a run, the nominal die and 10 mismatch samples, with three other jobs sharing the machine (0.60 a run alone) |
@@ -261,7 +261,9 @@ The worst unit error is 0.039%. The mean unit sits +0.024% from the reference se
 
 ## Whole sign-off run
 
-`.ci/run` was run on a clean clone of this repository, with a copy of the shared folder beside it and an empty HOME, on this 8-core machine, at commit e64dbc7. It installed the Python packages, ran the 139 unit tests, built the tone host, drew and extracted the array and ran `signoff run` on both configurations. It took 53.4 minutes (06:52:44 to 07:46:07) and exited 0. signoff/kernelsteer.toml ended SIGNOFF OPEN, with the spec check at 3018 s and the five faults caught in 55 s. The rows that failed are setup_slack_slow (-2.638 ns) and switch_headroom_vddd_high (28.99 mV), both on signoff/pending. signoff/unit_array.toml ended SIGNOFF PASS. README.md lists the figures by corner, and every transistor figure equals that of the run at commit 6ea98d2 before the model and the flow were added.
+`.ci/run` was run again on a clean clone with an empty HOME and a copy of the shared folder beside it, at commit 984b66e, after the array was redrawn and the reset synchronizer added. It took 45.4 minutes (16:23:35 to 17:08:56) and exited 0. signoff/kernelsteer.toml ended SIGNOFF OPEN with the spec check at 2494 s and the five faults caught in 76 s, and signoff/unit_array.toml ended SIGNOFF PASS. The rows that failed are setup_slack_slow (-2.806 ns routed, with the synchronizer), switch_headroom_vddd_high (22.27 mV at ff_hot, now taken at the far switch drain less the computed drop), tail_dip (166 to 228 mV) and vbc_kick (13.1 and 14.8 mV at ss_hot and ss_cold), all on signoff/pending. README.md lists the figures by corner. The in-band SNDR of the tone record fell by 1.0 to 1.5 dB at every corner against the run at e64dbc7 (60.84 dB at tt against 61.95), and the model follows it within 1.11 dB. The run that separates the new array from the 6 pF vbc capacitor was not made.
+
+An earlier `.ci/run` was run on a clean clone of this repository, with a copy of the shared folder beside it and an empty HOME, on this 8-core machine, at commit e64dbc7. It installed the Python packages, ran the 139 unit tests, built the tone host, drew and extracted the array and ran `signoff run` on both configurations. It took 53.4 minutes (06:52:44 to 07:46:07) and exited 0. signoff/kernelsteer.toml ended SIGNOFF OPEN, with the spec check at 3018 s and the five faults caught in 55 s. The rows that failed are setup_slack_slow (-2.638 ns) and switch_headroom_vddd_high (28.99 mV), both on signoff/pending. signoff/unit_array.toml ended SIGNOFF PASS. README.md lists the figures by corner, and every transistor figure equals that of the run at commit 6ea98d2 before the model and the flow were added.
 
 An earlier run at commit cbee25f took 47 minutes to its spec check (2722 s) and failed on the fault code_shift_logical. The rtl bench had exited non-zero on its mismatches, so signoff read no figure and could not see the row go from pass to fail. Under sign-off the bench now takes `--figures`, prints its figures and exits 0, and leaves the mismatches to rtl_bit_exact.
 
