@@ -64,27 +64,27 @@ Minimum and maximum are taken over the four corners of the specification: tt (1.
 | Conversion rate | | | 800 | | MS/s | design |
 | Signal band | | | 50 | | MHz | design |
 | Unit current | | 398.8 | 402.0 | 406.3 | uA | transistors, array_match (1) |
-| Unit current sigma | mean of 20 mismatch samples | 0.346 | 0.407 | 0.482 | % | transistors, array_match (1) |
+| Unit current sigma | mean of 20 mismatch samples | 0.323 | 0.379 | 0.445 | % | transistors, array_match (1) |
 | Termination, each side | | 45.7 | 50.0 | 54.6 | ohm | transistors, model block run (2) |
 | Full-scale output | sine of 8 units at 50 ohm | | 320 | | mV peak differential | design |
 | outp at code 15 | | 0.752 | 0.899 | 1.042 | V | transistors, switch_margin (1) |
 | Settling to 1/2 LSB | step 0 to 8, 1 pF a side | 0.375 | 0.478 | 0.662 | ns | transistors, step (1) |
 | In-band SFDR | -6 dBFS, 1 to 50 MHz, nominal die | 76.3 | 76.6 | 78.1 | dB | model (2) |
-| In-band SFDR | -6 dBFS, 1 to 50 MHz, worst of 10 mismatch samples | 62.5 | 63.5 | | dB | model (1) |
+| In-band SFDR | -6 dBFS, 1 to 50 MHz, worst of 10 mismatch samples | 61.1 | 61.4 | | dB | model (1) |
 | Multitone power ratio | 127 tones, -18 dBFS total, 25 MHz slot empty, nominal die | 48.2 | 48.8 | 52.9 | dB | model (2) |
-| Multitone power ratio | the same, worst of 10 mismatch samples | 44.4 | 46.0 | | dB | model (1) |
-| In-band SNDR | 18.75 MHz, -6 dBFS, 128-sample record | 60.3 | 62.0 | 66.7 | dB | transistors, tone (1) |
-| In-band SNDR of the model | the same record | 61.6 | 62.4 | 66.5 | dB | model, tone (1) |
-| Largest other in-band spur | the same record | -77.5 | -72.1 | -70.5 | dBFS | transistors, tone (1) |
-| 25 MHz spur | 20 mV peak at 25 MHz on vddd | -88.7 | -82.4 | -79.4 | dBFS | transistors, supply_tone (1) |
-| Largest other in-band spur | 20 mV peak at 25 MHz on vddd | -72.5 | -72.5 | -65.5 | dBFS | transistors, supply_tone (1) |
+| Multitone power ratio | the same, worst of 10 mismatch samples | 44.5 | 45.2 | | dB | model (1) |
+| In-band SNDR | 18.75 MHz, -6 dBFS, 128-sample record | 59.3 | 60.8 | 65.3 | dB | transistors, tone (1) |
+| In-band SNDR of the model | the same record | 60.4 | 61.0 | 65.0 | dB | model, tone (1) |
+| Largest other in-band spur | the same record | -76.3 | -71.0 | -69.4 | dBFS | transistors, tone (1) |
+| 25 MHz spur | 20 mV peak at 25 MHz on vddd | -73.5 | -72.9 | -72.4 | dBFS | transistors, supply_tone (1) |
+| Largest other in-band spur | 20 mV peak at 25 MHz on vddd | -69.3 | -69.3 | -65.2 | dBFS | transistors, supply_tone (1) |
 | Supply power | modulator excluded | | 8.95 | | mW | transistors, tone (1) |
 | Clock edge to thermometer lines settled | | 0.353 | 0.485 | 0.766 | ns | transistors, digital (1) |
 | Modulator cells | placed and routed | | 13,245 | | cells | routed modulator, flow (3) |
 | Modulator core area | | | 0.269 | | mm2 | routed modulator, flow (3) |
 
 1. Whole sign-off run (`.ci/run`) of README.md, extracted unit array.
-2. `signoff sim signoff/kernelsteer.toml model --corner CORNER --samples 0`, one run a corner, extracted unit array in the block runs.
+2. `signoff sim signoff/kernelsteer.toml model --corner CORNER --samples 0`, one run a corner, extracted unit array in the block runs, made before the array was redrawn and not repeated since.
 3. `signoff sim signoff/kernelsteer.toml flow`, stock OpenROAD flow on ihp-sg13g2 at 100 MHz (doc/runs.md, run 3), whose routed GDS `python3 doc/plot_layout.py` draws below. The whole sign-off run (1) gave the same figures.
 
 In (1) the mismatch rows of the model ran 10 samples at each corner, and typical is the worst sample at tt.
