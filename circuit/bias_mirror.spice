@@ -11,6 +11,6 @@ xmcp p1 iref vss vss sg13_lv_nmos w=80u l=1.2u ng=8       ; a unit source, so th
 xmp1 p1 p1 vdda vdda sg13_lv_pmos w=64u l=1u ng=8         ; long L for a quiet mirror, 64 um2 for matching
 xmp2 vbc p1 vdda vdda sg13_lv_pmos w=64u l=1u ng=8        ; 1:1 copy of the unit current
 xmbc vbc vbc vss vss sg13_lv_nmos w=7.2u l=0.2u ng=18     ; narrow fingers at the cascode length track the unit Vdsat, 1.44 um2 for 3.3 mV of sigma
-xdc vbc vss cap_cmim w=64u l=64u                          ; 6 pF, four times the cascode gates, keeps the kick of an 8-unit step at 5 to 8 mV (step, schematic)
+xdc vbc vss cap_cmim w=64u l=64u                          ; 6 pF, four times the cascode gates, holds the kick of an 8-unit step to 7.6 to 14.8 mV (step, extracted array, 984b66e)
 
 .ends bias_mirror
